@@ -170,6 +170,139 @@ proc measure::settle_time {times values t_start tolerance} {
     return [expr {$last_outside - $t_start}]
 }
 
+# the first time a ramp reaches its final value
+proc measure::ramp_end {times values} {
+    if {[llength $times] < 2 || [llength $times] != [llength $values]} {
+        error "measure: ramp_end needs two or more samples, one value each"
+    }
+    set final [lindex $values end]
+    foreach t $times v $values {
+        if {$v >= $final - 1e-6} {
+            return $t
+        }
+    }
+}
+
+# settle_us after t_start, printed only if the final VREF lies in the live window of 1.19 to 1.28 V
+proc measure::print_settling {times vref t_start} {
+    set final [lindex $vref end]
+    puts [format "final vref %.4f V" $final]
+    if {$final < 1.19 || $final > 1.28} {
+        puts "final vref outside 1.19 to 1.28 V: no settling figure"
+        return
+    }
+    set settle [settle_time $times $vref $t_start 0.01]
+    puts [format "settle_us = %.3f" [expr {$settle * 1e6}]]
+}
+
+# trim walk: VREF against a schedule of code edges, each code held until the next edge
+# offsets are the tap indices of the codes, one more than the edges; a higher tap must give a higher VREF
+# a step fails if it goes the wrong way or lies outside half to one and a half nominal steps
+# returns a dict: failures, the steps (mV), the longest settling to 1% of a step (s) and the lowest VREF
+proc measure::trim_walk {times vref edges offsets nominal} {
+    if {[llength $times] < 2 || [llength $times] != [llength $vref]} {
+        error "measure: trim_walk needs two or more samples, one value each"
+    }
+    if {[llength $offsets] != [llength $edges] + 1} {
+        error "measure: trim_walk needs one more code than edges"
+    }
+    if {[lindex $edges end] >= [lindex $times end]} {
+        error "measure: the record ends before the last code has been held"
+    }
+    set ends [concat $edges [list [lindex $times end]]]
+
+    # each code's level, averaged over the last 5 us before it ends
+    set levels {}
+    foreach segment_end $ends {
+        set sum 0.0
+        set count 0
+        foreach t $times v $vref {
+            if {$t > $segment_end - 5e-6 && $t <= $segment_end} {
+                set sum [expr {$sum + $v}]
+                incr count
+            }
+        }
+        if {$count == 0} {
+            error "measure: no sample in the 5 us before $segment_end"
+        }
+        lappend levels [expr {$sum / $count}]
+    }
+
+    set failures 0
+    set steps {}
+    set settle_max 0.0
+    for {set k 1} {$k < [llength $levels]} {incr k} {
+        set step [expr {[lindex $levels $k] - [lindex $levels [expr {$k - 1}]]}]
+        set expected [expr {[lindex $offsets $k] - [lindex $offsets [expr {$k - 1}]]}]
+        lappend steps [expr {$step * 1e3}]
+        if {$expected * $step <= 0 || abs($step) < 0.5 * $nominal * abs($expected) || abs($step) > 1.5 * $nominal * abs($expected)} {
+            incr failures
+        }
+        set edge [lindex $edges [expr {$k - 1}]]
+        set band [expr {0.01 * abs($step)}]
+        set last_outside $edge
+        foreach t $times v $vref {
+            if {$t >= $edge && $t <= [lindex $ends $k] && abs($v - [lindex $levels $k]) > $band} {
+                set last_outside $t
+            }
+        }
+        set settle_max [expr {max($settle_max, $last_outside - $edge)}]
+    }
+
+    set lowest Inf
+    foreach t $times v $vref {
+        if {$t >= [lindex $edges 0] && $v < $lowest} {
+            set lowest $v
+        }
+    }
+    return [dict create failures $failures steps $steps settle_max $settle_max lowest $lowest]
+}
+
+# a figure printed as "name = number" in a log; raises an error if it is missing or not a number
+proc measure::figure {text name} {
+    if {![regexp -line "^$name = (\\S+)\$" $text -> value]} {
+        error "measure: no figure $name"
+    }
+    if {![string is double -strict $value]} {
+        error "measure: figure $name is '$value', not a number"
+    }
+    return $value
+}
+
+# mean, sample standard deviation, lowest and highest of two or more values
+proc measure::statistics {values} {
+    set count [llength $values]
+    if {$count < 2} {
+        error "measure: statistics need two or more values"
+    }
+    set mean [expr {[tcl::mathop::+ {*}$values] / double($count)}]
+    set squares 0.0
+    foreach value $values {
+        set squares [expr {$squares + ($value - $mean) ** 2}]
+    }
+    return [dict create mean $mean sigma [expr {sqrt($squares / ($count - 1))}] \
+        lowest [tcl::mathfunc::min {*}$values] highest [tcl::mathfunc::max {*}$values] count $count]
+}
+
+# the figures of one bench at one corner from the summary line of signoff sim,
+# "BENCH CORNER: name=value, name=low..high"; a range gives its first value
+proc measure::summary_figures {text bench corner} {
+    if {![regexp -line "^$bench $corner: (.*)\$" $text -> line]} {
+        error "measure: no summary of $bench at $corner"
+    }
+    set figures [dict create]
+    foreach item [split $line ,] {
+        if {![regexp {^\s*(\w+)=([^.]*\.?[^.]*?)(\.\..*)?\s*$} $item -> name value]} {
+            error "measure: garbled figure '$item' in the summary of $bench at $corner"
+        }
+        if {![string is double -strict $value]} {
+            error "measure: figure $name of $bench at $corner is '$value', not a number"
+        }
+        dict set figures $name $value
+    }
+    return $figures
+}
+
 # phase margin from loop gain T (negative feedback has T(0) > 0), given as real and imaginary parts
 # returns the worst margin over every unity crossing and the frequency of that crossing
 proc measure::phase_margin {freqs reals imags} {

@@ -1,23 +1,12 @@
 maeref stability, error loop and both boost loops broken by tian's method
 
-.include $ROOT/spice/maeref_core.spice
-.include $ROOT/bench/vref_load.spice
+.include $ROOT/bench/maeref_netlist.spice
 
 vdda vdda 0 {vdd}
 vccd vccd 0 {vccd}
-vload vload 0 3.3
 
-* control pins through 1 kohm, code 0000
+* control pins, code 0000
 ven en_drive 0 {vccd}
-ren en_drive en 1k
-vtrim3 trim3_drive 0 0
-vtrim2 trim2_drive 0 0
-vtrim1 trim1_drive 0 0
-vtrim0 trim0_drive 0 0
-rtrim3 trim3_drive trim3 1k
-rtrim2 trim2_drive trim2 1k
-rtrim1 trim1_drive trim1 1k
-rtrim0 trim0_drive trim0 1k
 
 * maeref, wired as in spice/maeref.spice and spice/maeref_boosted_mirror.spice,
 * with each amplifier's output taken through a probe
@@ -38,7 +27,7 @@ xerror vdda 0 leg_b leg_a pgate_drive vbp vbn en_h maeref_error_amp
 xcore leg_a leg_b leg_c tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 0 maeref_core
 
 xtrim vdda 0 en_h tap0 tap1 tap2 tap3 tap4 tap5 tap6 tap7 tap8 tap9 tap10 tap11 tap12 tap13 tap14 tap15 sel3 sel3_b sel2 sel2_b sel1 sel1_b sel0 sel0_b vref maeref_trim_mux
-xload vref vload 0 vref_load
+.include $ROOT/bench/maeref_pins.spice
 
 * probes: voltage in series, current into the driver side
 vprobe_error pgate pgate_drive dc 0 ac 0

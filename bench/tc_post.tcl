@@ -14,7 +14,10 @@ for {set index 0} {$index < 16} {incr index} {
 }
 
 # tap index = code xor 1000
+# each code's level is its tap at 27 C in the sweep plus the pin's offset from that tap in the code's own run,
+# so every level stands on the sweep's operating point
 set codes {}
+set mux_offset 0.0
 set levels {}
 for {set index 0} {$index < 16} {incr index} {
     set code [format %04b [expr {$index ^ 8}]]
@@ -22,8 +25,11 @@ for {set index 0} {$index < 16} {incr index} {
     if {[measure::column $table temp-sweep] != 27} {
         error "tc: code $code was not read at 27 C"
     }
+    set tap27 [measure::interpolate $temps [lindex $tap_curves $index] 27]
+    set offset [expr {[lindex [measure::column $table v(vref)] 0] - [lindex [measure::column $table v(xdut.tap$index)] 0]}]
+    set mux_offset [expr {max($mux_offset, abs($offset))}]
     lappend codes $code
-    lappend levels [lindex [measure::column $table v(vref)] 0]
+    lappend levels [expr {$tap27 + $offset}]
 }
 
 set search [measure::trim_search $codes $levels $trim_target]
@@ -50,6 +56,7 @@ foreach pin [measure::column $sweep v(vref)] tap [lindex $tap_curves 8] {
 
 puts [format "trim target %.5f V, chosen code %s (tap %d) at %.5f V" $trim_target $chosen $chosen_index [dict get $search level]]
 puts [format "code 0000 pin against tap 8, largest difference over temperature: %.2f uV" [expr {$mux_error * 1e6}]]
+puts [format "pin against the selected tap at 27 C, largest over the codes: %.2f uV" [expr {$mux_offset * 1e6}]]
 puts [format "tc_ppm = %.3f" $tc]
 puts [format "trim_error_mv = %.4f" [expr {[dict get $search error] * 1e3}]]
 puts [format "step_max_mv = %.4f" [expr {[dict get $search step_max] * 1e3}]]

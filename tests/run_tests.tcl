@@ -320,7 +320,13 @@ proc write_tc_run {folder offset_steps slope_of_tap} {
     for {set index 0} {$index < 16} {incr index} {
         set code [format %04b [expr {$index ^ 8}]]
         set level [expr {$trim_target + 0.00385 * ($index - 8 + 0.375 + $offset_steps)}]
-        write_file [file join $folder tc_$code.dat] "temp-sweep v(vref)\n27 $level\n"
+        # each code's own solution sits up to 50 uV off the sweep's, on the pin and every tap alike
+        set shift [expr {50e-6 * sin(3.0 * $index)}]
+        set row [list 27 [expr {$level + $shift}]]
+        for {set tap 0} {$tap < 16} {incr tap} {
+            lappend row [expr {$trim_target + 0.00385 * ($tap - 8 + 0.375 + $offset_steps) + $shift}]
+        }
+        write_file [file join $folder tc_$code.dat] "$header\n[join $row]\n"
     }
 }
 proc flat_slopes {} {
@@ -417,6 +423,106 @@ check startup_post_dead_has_no_figure {
     write_startup_run $folder 0.6
     set output [exec env SIGNOFF_DIR=$folder tclsh [file join $root bench startup_post.tcl]]
     if {[string match "*settle_us =*" $output]} { error "figure printed: $output" }
+}
+
+check ramp_end_first_arrival {
+    # reaches 3.0 V at 10 us, a later dip does not move it
+    near [measure::ramp_end {0 5e-6 10e-6 12e-6 20e-6} {0 1.5 3.0 2.9 3.0}] 10e-6 1e-12
+}
+check ramp_end_short_input {
+    fails { measure::ramp_end {0} {0} } "*two or more*"
+}
+
+# trim walk: 4 codes up and down with exponential settling, known steps of 3.85 mV
+proc walk_record {offsets edges step tau {glitch 0}} {
+    set times {}
+    set values {}
+    for {set k 0} {$k <= 4000} {incr k} {
+        set t [expr {$k * 1e-7}]
+        set v [expr {1.2 + $step * [lindex $offsets 0]}]
+        foreach edge $edges offset [lrange $offsets 1 end] previous [lrange $offsets 0 end-1] {
+            if {$t >= $edge} {
+                set v [expr {$v + $step * ($offset - $previous) * (1 - exp(-($t - $edge) / $tau))}]
+            }
+        }
+        if {$glitch && abs($t - 201e-6) < 1e-9} { set v 1.05 }
+        lappend times $t
+        lappend values $v
+    }
+    return [list $times $values]
+}
+check trim_walk_known_steps {
+    lassign [walk_record {0 1 2 1 0} {100e-6 150e-6 200e-6 250e-6} 3.85e-3 2e-6] times values
+    set walk [measure::trim_walk $times $values {100e-6 150e-6 200e-6 250e-6} {0 1 2 1 0} 3.85e-3]
+    if {[dict get $walk failures] != 0} { error "failures: $walk" }
+    near [lindex [dict get $walk steps] 0] 3.85 0.01
+    near [lindex [dict get $walk steps] 2] -3.85 0.01
+    near [dict get $walk settle_max] [expr {2e-6 * log(100)}] 2e-7
+    near [dict get $walk lowest] 1.2 1e-6
+}
+check trim_walk_wrong_direction {
+    # the record steps down where the codes step up, and the other way round
+    lassign [walk_record {0 1 2 1 0} {100e-6 150e-6 200e-6 250e-6} 3.85e-3 2e-6] times values
+    set walk [measure::trim_walk $times $values {100e-6 150e-6 200e-6 250e-6} {2 1 0 1 2} 3.85e-3]
+    if {[dict get $walk failures] != 4} { error "failures: [dict get $walk failures]" }
+}
+check trim_walk_double_step {
+    lassign [walk_record {0 1 2 1 0} {100e-6 150e-6 200e-6 250e-6} 7.7e-3 2e-6] times values
+    set walk [measure::trim_walk $times $values {100e-6 150e-6 200e-6 250e-6} {0 1 2 1 0} 3.85e-3]
+    if {[dict get $walk failures] != 4} { error "failures: [dict get $walk failures]" }
+}
+check trim_walk_slow_and_glitch {
+    lassign [walk_record {0 1 2 1 0} {100e-6 150e-6 200e-6 250e-6} 3.85e-3 8e-6 1] times values
+    set walk [measure::trim_walk $times $values {100e-6 150e-6 200e-6 250e-6} {0 1 2 1 0} 3.85e-3]
+    near [dict get $walk settle_max] [expr {8e-6 * log(100)}] 4e-7
+    near [dict get $walk lowest] 1.05 1e-9
+}
+check trim_walk_record_too_short {
+    fails { measure::trim_walk {0 1e-6 2e-6} {1 1 1} {3e-6} {0 1} 3.85e-3 } "*ends before*"
+}
+check trim_walk_codes_and_edges_disagree {
+    fails { measure::trim_walk {0 1e-6 2e-6} {1 1 1} {1e-6} {0 1 2} 3.85e-3 } "*one more code*"
+}
+
+check statistics_known_answer {
+    set result [measure::statistics {4 1 3 2}]
+    near [dict get $result mean] 2.5 1e-12
+    near [dict get $result sigma] [expr {sqrt(5.0 / 3)}] 1e-12
+    near [dict get $result lowest] 1 0
+    near [dict get $result highest] 4 0
+    set reversed [measure::statistics {2 3 1 4}]
+    near [dict get $reversed lowest] 1 0
+    near [dict get $reversed highest] 4 0
+}
+check statistics_one_value {
+    fails { measure::statistics {1.2} } "*two or more*"
+}
+check figure_found {
+    near [measure::figure "vref_v = 1.23\nvref_mv = 1231.2\n" vref_mv] 1231.2 1e-9
+}
+check figure_missing {
+    fails { measure::figure "vref_v = 1.23\n" vref_mv } "*no figure*"
+}
+check figure_garbled {
+    fails { measure::figure "vref_mv = 12x1\n" vref_mv } "*not a number*"
+}
+
+check summary_figures_known {
+    set text "legs tt: leg_a_ua=5.0745, leg_c_minus_a_na=-0.072487, x_c_minus_a_uv=-14.541\nrow line_mv, met\n"
+    set figures [measure::summary_figures $text legs tt]
+    near [dict get $figures leg_a_ua] 5.0745 1e-9
+    near [dict get $figures leg_c_minus_a_na] -0.072487 1e-12
+    near [dict get $figures x_c_minus_a_uv] -14.541 1e-9
+}
+check summary_figures_range_takes_first {
+    set figures [measure::summary_figures "vref ss_cold: vref_v=1.2212..1.2301, vref_mv=1221.2\n" vref ss_cold]
+    near [dict get $figures vref_v] 1.2212 1e-9
+}
+check summary_figures_other_corner_missing {
+    fails { measure::summary_figures "vref tt: vref_v=1.2312\n" vref ff_hot } "*no summary*"
+}
+check summary_figures_garbled {
+    fails { measure::summary_figures "vref tt: vref_v=1.2x12\n" vref tt } "*not a number*"
 }
 
 # the stability bench must wire the blocks as the levels do
