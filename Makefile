@@ -1,10 +1,13 @@
 SIGNOFF ?= signoff
+PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/maeref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FOOT_UNITS ?= 122
 FOOT_EIGHTHS ?= 7
+LEAVES := maeref_pnp_array maeref_resistors maeref_mirror maeref_boost_amp maeref_error_amp
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical test unit signoff pending resistors clean
+.PHONY: all typical test unit signoff pending resistors layout crossings mismatch compare-mirror layout-png clean
 
 all: typical
 
@@ -18,7 +21,7 @@ typical:
 	@grep -h '^idd tt:' build/typical_idd.log
 	@grep -h '^tc tt:' build/typical_tc.log
 
-test:
+test: layout
 	@status=0; \
 	tclsh tests/run_tests.tcl || status=1; \
 	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
@@ -27,6 +30,57 @@ test:
 
 unit:
 	tclsh tests/run_tests.tcl
+
+# each leaf's script draws it in build/layout and writes LEAF.gds there
+layout: $(LEAVES:%=build/layout/%.gds)
+
+build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
+	@mkdir -p build/layout
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || (cat $*.log; exit 1)
+	@test -s $@ || (cat build/layout/$*.log; echo "layout: $* wrote no GDS"; exit 1)
+
+# runs outside CI, logged in build/crossings: each block's shortest bench at the crossings of the ranges,
+# power sequencing at three corners, the enable pulse at ss_cold and the trim walk at tt
+CROSSING_CORNERS := ss_cold ff_hot_low ss_passives_low ff_passives_high
+CROSSING_BENCHES := tc line stability startup vref idd
+crossings:
+	@mkdir -p build/crossings
+	@status=0; \
+	for bench in $(CROSSING_BENCHES); do \
+	    ( for corner in $(CROSSING_CORNERS); do \
+	        $(SIGNOFF) sim bench/crossings.toml $$bench --corner $$corner --samples 0 > build/crossings/$${bench}_$$corner.log 2>&1 || echo "crossings: $$bench at $$corner failed"; \
+	    done ) & \
+	done; \
+	( for corner in tt ss_cold ff_hot; do \
+	    $(SIGNOFF) sim bench/crossings.toml sequencing --corner $$corner > build/crossings/sequencing_$$corner.log 2>&1 || echo "crossings: sequencing at $$corner failed"; \
+	done ) & \
+	$(SIGNOFF) sim bench/crossings.toml enable_pulse --corner ss_cold > build/crossings/enable_pulse_ss_cold.log 2>&1 || status=1; \
+	$(SIGNOFF) sim bench/crossings.toml trim_walk --corner tt > build/crossings/trim_walk_tt.log 2>&1 || status=1; \
+	wait; \
+	grep -h -E '^[a-z_]+ [a-z_]+( [a-z]+=[^:]+)?:' build/crossings/*.log; \
+	exit $$status
+
+# runs outside CI: 300 samples of the vref bench and 30 of the tc bench at tt, recorded in doc/mismatch_records.rst
+# with every sample that failed
+mismatch:
+	@mkdir -p build
+	-$(SIGNOFF) sim $(CONFIG) vref --corner tt --samples 300 > build/mismatch_vref.log 2>&1
+	-$(SIGNOFF) sim $(CONFIG) tc --corner tt --samples 30 > build/mismatch_tc.log 2>&1
+	tclsh bench/mismatch_records.tcl build/signoff/maeref.sim.vref/spec/vref build/signoff/maeref.sim.tc/spec/tc \
+	    "make mismatch" > doc/mismatch_records.rst
+
+# runs outside CI: the boosted mirror against a plain cascode and a simple mirror, in patched copies
+compare-mirror:
+	tclsh bench/compare_mirror.tcl > build/compare_mirror.rst
+	mv build/compare_mirror.rst doc/compare_mirror.rst
+
+# pictures of the drawn leaves for the docs, rendered from the built GDS
+layout-png: layout
+	for leaf in $(LEAVES); do \
+	    klayout -zz -r layout/render.py -rd gds=build/layout/$$leaf.gds -rd png=doc/layout_$$leaf.png \
+	        -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
+	done
 
 resistors:
 	tclsh spice/gen_resistors.tcl $(FOOT_UNITS) $(FOOT_EIGHTHS) > spice/maeref_resistors.spice

@@ -71,10 +71,4 @@ for {set k 1} {$k < 16} {incr k} {
 }
 puts [unit top tap15 string_top]
 
-puts "\n* estimated wiring"
-puts "cw_r1 r1_top vss 20f"
-puts "cw_string string_top vss 20f"
-for {set k 0} {$k < 16} {incr k} {
-    puts "cw_tap$k tap$k vss 5f"
-}
 puts ".ends maeref_resistors"

@@ -39,17 +39,4 @@ xpulldown out en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.2
 * the cap returns to vdda so the cascode gate follows supply steps at high frequency
 xcomp out vdda sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 
-* estimated wiring
-cwire_en_b en_b vss 2f
-cwire_supply supply_switched vss 3f
-cwire_tail_unit tail_unit vss 2f
-cwire_tail_cascode tail_cascode vss 2f
-cwire_tail tail vss 3f
-cwire_fold_p fold_p vss 3f
-cwire_fold_n fold_n vss 3f
-cwire_mirror mirror vss 3f
-cwire_load_p load_p vss 2f
-cwire_load_n load_n vss 2f
-cwire_out out vss 5f
-
 .ends maeref_boost_amp

@@ -79,21 +79,4 @@ xmiller comp out sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 xout1_off out1 en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xout_off out en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wiring
-cwire_en_b en_b vss 3f
-cwire_bias_top bias_top vss 2f
-cwire_vcn vcn vss 3f
-cwire_replica replica vss 3f
-cwire_tail_source tail_source vss 2f
-cwire_tail tail vss 10f
-cwire_fold_p fold_p vss 5f
-cwire_fold_n fold_n vss 5f
-cwire_mirror mirror vss 3f
-cwire_load_d load_d vss 1f
-cwire_load_o load_o vss 1f
-cwire_out1 out1 vss 5f
-cwire_comp comp vss 3f
-cwire_sink_drain sink_drain vss 2f
-cwire_out out vss 10f
-
 .ends maeref_error_amp

@@ -1,6 +1,6 @@
 .subckt maeref_mirror vdda pgate cas_core cas_output x_a x_b x_c leg_a leg_b leg_c en
 * m1 to m3, four 20/20 fingers each (1600 um2 a leg for 5 uA matching, Vov about 0.28 V)
-* fingers interleave a b c in the layout, so every finger is its own instance
+* fingers pair up on shared drains as a b c c b a in the layout, so every finger is its own instance
 xm1_1 x_a pgate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm2_1 x_b pgate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xm3_1 x_c pgate vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -24,12 +24,4 @@ xmc3 leg_c cas_output x_c vdda sky130_fd_pr__pfet_g5v0d10v5 w=20 l=4 ad=5.8 as=5
 * off state
 xmoff pgate en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wiring
-cw_pgate pgate vdda 30f
-cw_x_a x_a vdda 5f
-cw_x_b x_b vdda 5f
-cw_x_c x_c vdda 5f
-cw_leg_a leg_a vdda 10f
-cw_leg_b leg_b vdda 10f
-cw_leg_c leg_c vdda 10f
 .ends maeref_mirror

@@ -37,9 +37,4 @@ xd41 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd42 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd43 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
 xd44 vss vss vss sky130_fd_pr__pnp_05v5_W3p40L3p40
-
-* estimated wiring
-cw_e1 e1 vss 15f
-cw_e2 e2 vss 30f
-cw_e3 e3 vss 20f
 .ends maeref_pnp_array
