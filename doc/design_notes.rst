@@ -63,7 +63,61 @@ Line and PSRR at ss_cold
 
 The line bench at ss_cold gave 3.42 mV, with VREF falling from 1.22106 V at 3.0 V to 1.21765 V at 3.6 V, and PSRR at 10 kHz was 41.2 dB there. An operating point at both supplies showed Q1's emitter current fixed at 3.574 uA while the channel current of MC1 fell from 3.468 to 3.344 uA. The difference is the impact ionization current of the cascodes, which the kit's model reports as isub: 0.106 uA in MC1 and 0.042 uA in MC3 at 3.0 V and -40 C. It flows into the legs and grows with the cascodes' Vds, and vxref holds the mirror drains a fixed drop below vdda, so every volt of supply lands on the cascodes. leg_c sits 0.41 V higher than the core legs, so its cascode gets less of this current, and the output leg's share moves with vdda. The cascodes were lengthened from W10 L2 to W20 L4, which cuts isub in MC1 at ss_cold to 9 fA at 3.0 V and 3.4 pA at 3.6 V. In a scratch run of the line bench at ss_cold, before the rest of the circuit settled, the line figure fell from 3.42 to 0.078 mV and PSRR at 10 kHz rose from 41.2 to 55.5 dB.
 
-Open findings
--------------
+Noise attempt before the error amplifier was drawn
+--------------------------------------------------
 
-The mirror's first cascodes (W10 L2) passed 0.11 to 0.55 uA from drain to n-well at ff, 125 C in the boost amplifier's own bench, and the output leg ran about 5% below the core legs there. With the W20 L4 cascodes, an operating point of the whole circuit at ff_hot gives MC1 and MC3 the same current (7.484 uA) to within 1 ppm at 3.0 and 3.6 V, with isub under 1 pA. The bias generator's current moves from 0.72 to 1.30 uA between ss_cold and ff_hot, as a constant-gm generator with one resistor does, and vxref's drop from vdda moves from 0.34 to 0.68 V. These were found in the blocks' own benches and wait for the corner work.
+The noise bench at tt gives 167.3 uV rms. Grouped by block, the error amplifier makes 117.0 uV, the core (Q1 and the eight Q2 units) 89.8 uV, the bias generator 72.1 uV, the mirror 32.1 uV and the trim switches 4.7 uV. Split at 1 kHz, the error amplifier's input fingers are white noise (41 uV each from 1 kHz to 100 kHz), and Q1 gives 46 uV below and 46 uV above 1 kHz.
+
+A scratch diagnosis with ideal 16 Hz RC filters on the bias lines, never meant for the circuit, showed where the bias noise enters. Filtering vbp and vbn into the error amplifier gave 151.1 uV, vbn alone 152.8 uV, and every bias line into the boosted mirror 166.0 uV. The bias generator's noise reaches VREF through the error amplifier's output sink, whose current the loop divides by only its gain at 10 to 100 kHz.
+
+The attempt doubled the error amplifier's tail to 4 uA (four W4 L4 sources), cut each fold sink to four res_high_po_1p41 units (222 kOhm at 2.5 uA), lengthened the replica to ten units, and scaled the Miller capacitor from 12.5 to 19.2 pF (MIM W98 L98) to keep the loop's unity frequency. In a scratch copy at tt it gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - as built
+     - attempt
+   * - noise_uvrms
+     - 167.3
+     - 150.9
+   * - error amplifier's share (uV)
+     - 117.0
+     - 89.5
+   * - idd_ua
+     - 31.3
+     - 33.3
+   * - pm_error_deg
+     - 81.3
+     - 84.2
+   * - error loop unity frequency (kHz)
+     - 59.8
+     - 61.0
+
+Every block but the error amplifier already makes 121.5 uV, so no change to the amplifier alone can bring the total under the 100 uV stretch row. The attempt was not kept: it leaves the row missed by half, and costs 2 uA and 3400 um2 of MIM. The amplifier was restored and VT27 is unchanged. Reaching 100 uV needs a higher leg current (the core's shot noise falls as 1/sqrt(I)) together with a quieter bias for the output sink, which is a change of the architecture. The runs were `signoff sim signoff/maeref.toml noise --corner tt`, and the stability and idd benches likewise, in scratch copies of 2026-12-25.
+
+Trim step read through separate operating points
+------------------------------------------------
+
+With the resistor array extracted, the tc bench at tt gave step_max_mv = 3.9458 against the limit of 4.0 mV, while the taps of the temperature sweep stepped by exactly 3.889 mV as on the schematic. Each code was read through the mux in a dc run of its own, and those separate solutions of the loop differed by up to about 50 uV at VREF, so the differences between codes carried that scatter. Setting reltol to 1e-5 in those runs only brought the figure to 3.929 mV, and 1e-6 did not converge. The bench now writes every tap beside the pin in each code's run and keeps only the pin's offset from its own tap, which is added to that tap's level at 27 C in the sweep. The same run then gave 3.8893 mV. A test in the measurement tests shifts each code's run by up to 50 uV and holds the trim error to 1 uV.
+
+Drawn leaves
+------------
+
+The five leaves were drawn by Magic scripts from the kit's generators. These problems were met:
+
+- LVS refused every schematic while it still held its estimated wiring capacitors (an ideal element), so they were deleted as each leaf was drawn. Until the models configuration carried each leaf's layout key, that leaf was simulated with no wiring load at all.
+- Magic's full rules require every diffusion within 15 um of a tap (LU.2 and LU.3). The error amplifier's fold cascode row has a tap between each pair of devices, and in its input cross-quad each row's two fingers keep separate sources with a tail well tap between them.
+- The kit's MIM generator limits a side to 30 um. The error amplifier's 79 um Miller capacitor is drawn with that limit turned off (wmax and lmax 0), and extracts as w=79 l=79. Magic also counts the metal4 over metal3 overlap of the plates, so the extracted Miller capacitance is about 4% above the device's.
+- The input fingers' body is their source (tail), so their n-well's junction adds about 1.0 pF from tail to vss, where the estimate was 10 fF.
+- The pnp array needs no substrate tap of its own: the kit cell's p+ collector ring ties the substrate, and the array's vss frame lies on it.
+
+Comparison variant that was no simple mirror
+--------------------------------------------
+
+The first simple-mirror variant of ``make compare-mirror`` tied both cascode gates to vss, expecting the cascodes to act as closed switches. A cascode whose source sits near 0.7 V cannot conduct with its gate at 0 V, so the source rose to about 1.64 V and the device stayed a cascode biased from ground (x_c - x_a of 6.5 mV at ff_hot). The variant now joins each mirror drain node to its leg at the level, which shorts the cascodes out, and x_c - x_a becomes the 0.41 to 0.71 V between the legs.
+
+Findings from the first circuit, closed at the corners
+------------------------------------------------------
+
+The mirror's first cascodes (W10 L2) passed 0.11 to 0.55 uA from drain to n-well at ff, 125 C in the boost amplifier's own bench, and the output leg ran about 5% below the core legs there. With the W20 L4 cascodes, an operating point of the whole circuit at ff_hot gives MC1 and MC3 the same current (7.484 uA) to within 1 ppm at 3.0 and 3.6 V, with isub under 1 pA. The bias generator's current moves from 0.72 to 1.30 uA between ss_cold and ff_hot, as a constant-gm generator with one resistor does, and vxref's drop from vdda moves from 0.34 to 0.68 V. The crossing runs in the design review (X1 to X4), at both ends of these ranges and with the passives against the transistors, missed no row.
