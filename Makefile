@@ -65,9 +65,9 @@ crossings:
 # with every sample that failed
 mismatch:
 	@mkdir -p build
-	-$(SIGNOFF) sim $(CONFIG) vref --corner tt --samples 300 > build/mismatch_vref.log 2>&1
-	-$(SIGNOFF) sim $(CONFIG) tc --corner tt --samples 30 > build/mismatch_tc.log 2>&1
-	tclsh bench/mismatch_records.tcl build/signoff/maeref.sim.vref/spec/vref build/signoff/maeref.sim.tc/spec/tc \
+	-$(SIGNOFF) sim bench/mismatch.toml vref --corner tt --samples 300 > build/mismatch_vref.log 2>&1
+	-$(SIGNOFF) sim bench/mismatch.toml tc --corner tt --samples 30 > build/mismatch_tc.log 2>&1
+	tclsh bench/mismatch_records.tcl build/signoff/mismatch.sim.vref/spec/vref build/signoff/mismatch.sim.tc/spec/tc \
 	    "make mismatch" > doc/mismatch_records.rst
 
 # runs outside CI: the boosted mirror against a plain cascode and a simple mirror, in patched copies

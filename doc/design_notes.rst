@@ -112,10 +112,97 @@ The five leaves were drawn by Magic scripts from the kit's generators. These pro
 - The input fingers' body is their source (tail), so their n-well's junction adds about 1.0 pF from tail to vss, where the estimate was 10 fF.
 - The pnp array needs no substrate tap of its own: the kit cell's p+ collector ring ties the substrate, and the array's vss frame lies on it.
 
+Trim target after extraction
+----------------------------
+
+With the five leaves extracted, the tc bench at tt (models run of 2026-12-25) found the flattest curve at 1.22949 V, 40 uV under VT27, and code 0000 at 1.23119 V against 1.23124 V on the schematic. Both moves are about a hundredth of a step, so VT27 stays at 1.22953 V and the string foot at 122 7/8 units. The cover sides are 30.83 and 31.39 mV at tt.
+
+Trimmed TC under mismatch
+-------------------------
+
+In the 30 samples of ``make mismatch`` (run of 2026-12-25, tt, leaves extracted) the TC after trim runs from 19.56 to 41.46 ppm/C, mean 27.73 and sigma 5.89, while each sample's own flattest curve stays at 18.9 to 21.2 ppm/C. The curvature is therefore not what spreads. The tc bench prints, for every sample, the voltage at 27 C of its flattest curve. These voltages lie 6.2 mV (sigma) about VT27, and the TC after trim exceeds the sample's flattest figure by about 1.55 ppm/C for each millivolt of that distance (correlation 0.96 over the 30 samples, 1.6 ppm/C left over, which is the trim step's rounding). The worst sample's flattest curve sits 13.4 mV above VT27.
+
+A trim at one temperature cancels only errors proportional to absolute temperature. The ratio of the mirror's legs, the area of the pnp units and the ratio of the resistors each scale VT ln 8 or add a term in VT, so the trim that restores VREF at 27 C also restores the slope. An offset of the error amplifier adds a term that is constant in temperature, about 10.7 times the offset, so the trim puts VREF back at 27 C with the slope of a different curve. The untrimmed VREF and the flattest voltage of a sample are correlated (0.85), and the flattest voltages spread more (6.2 mV) than the untrimmed ones (5.0 mV): the parts proportional to temperature partly cancel the constant part at 27 C, and the trim takes them out. The error amplifier's own offset sigma of 0.45 mV, measured before the layout, gives 4.8 mV of constant term, most of the 6.2 mV. This split is an estimate from the circuit's equation and was not measured by switching mismatch off block by block.
+
+The spread would narrow with:
+
+- a smaller offset of the error amplifier: four times the input pair's and loads' area halves their part, at the cost of area, since the error amplifier is already the largest leaf (58803 um2);
+- chopping the error amplifier, which removes the offset and most of its flicker noise, the largest part of the missed noise row, but brings a clock and ripple into a circuit that has none;
+- a trim of the constant term, either an offset trim of the error amplifier or a second trim temperature, which a single trim at 27 C cannot give;
+- a finer trim step, which removes only the 1.6 ppm/C of rounding.
+
+At the present spread, 50 ppm/C is about 19 mV of flattest-voltage distance, or 3.1 sigma, and 12 of the 30 samples meet the 25 ppm/C stretch.
+
 Comparison variant that was no simple mirror
 --------------------------------------------
 
 The first simple-mirror variant of ``make compare-mirror`` tied both cascode gates to vss, expecting the cascodes to act as closed switches. A cascode whose source sits near 0.7 V cannot conduct with its gate at 0 V, so the source rose to about 1.64 V and the device stayed a cascode biased from ground (x_c - x_a of 6.5 mV at ff_hot). The variant now joins each mirror drain node to its leg at the level, which shorts the cascodes out, and x_c - x_a becomes the 0.41 to 0.71 V between the legs.
+
+What the boost buys
+-------------------
+
+``make compare-mirror`` (bench/compare_mirror.tcl, run of 2026-12-25 on the schematic, full table in "Boosted mirror against a plain cascode and a simple mirror") applies the patches in bench/variants to a copy: the boost amplifiers replaced by a fixed cascode bias (cascode), the cascodes shorted out (simple), and each with W4 L4 mirror fingers in place of W20 L20 (short). The worst of tt, ss_cold and ff_hot:
+
+.. list-table::
+   :header-rows: 1
+
+   * - variant
+     - untrimmed VREF (V)
+     - leg_c - leg_a (nA)
+     - x_c - x_a
+     - line (mV)
+     - PSRR 10 kHz (dB)
+     - TC after trim (ppm/C)
+   * - boosted
+     - 1.2278 to 1.2312
+     - -0.07 to -0.80
+     - -8 to -64 uV
+     - 0.068
+     - 51.0
+     - 24.66
+   * - cascode
+     - 1.2276 to 1.2312
+     - -0.78 to -1.41
+     - 0.61 to 1.45 mV
+     - 0.088
+     - 46.6
+     - 24.51
+   * - simple
+     - 1.2211 to 1.2260
+     - -37 to -70
+     - 0.41 to 0.71 V
+     - 0.124
+     - 45.8
+     - 22.19
+   * - boosted_short
+     - 1.2278 to 1.2312
+     - -0.07 to -0.79
+     - -8 to -64 uV
+     - 0.069
+     - 50.9
+     - 24.66
+   * - cascode_short
+     - 1.2276 to 1.2311
+     - -0.91 to -1.51
+     - 0.60 to 1.45 mV
+     - 0.091
+     - 46.5
+     - 24.61
+   * - simple_short
+     - 1.2207 to 1.2266
+     - -29 to -75
+     - 0.41 to 0.71 V
+     - 0.392
+     - 46.8
+     - 25.68
+
+Where the boost earns its place:
+
+- PSRR at 10 kHz at ss_cold, the worst corner of every variant: 51.0 dB boosted against 46.6 dB for the cascode and 45.8 dB for the simple mirror, so 6.0 dB over the 45 dB row against 1.6 and 0.8 dB. These runs are of the schematics, with no wiring load; with the five leaves extracted the psrr bench gives 53.2 dB at ss_cold for the boosted mirror (models run of 2026-12-25). The variants were not run extracted.
+- The leg currents: boosted, leg_c and leg_a differ by under 1 nA in 5 uA at every corner, ten times closer than the cascode's and fifty times closer than the simple mirror's 0.7 to 1.4%. The simple mirror's error lands in the untrimmed VREF (4 to 7 mV low), which the trim takes out at 27 C; what it leaves is the change with temperature and supply.
+- Short fingers: with W4 L4 the boosted and cascode mirrors barely move, but the simple mirror's line grows to 0.39 mV at ff_hot, 40% of the 1 mV row.
+
+Where it does not: TC after trim (all variants 20.5 to 25.7 ppm/C), line at L = 20 um (all under 0.13 mV) and the untrimmed VREF of the cascode. Supplies and temperatures beyond the specification's were not run, so what the boost buys there is not known.
 
 Findings from the first circuit, closed at the corners
 ------------------------------------------------------

@@ -34,7 +34,7 @@ Findings
      - A start-up that releases on leg_a's voltage lets go at pA currents at ss_cold during a 1 ms ramp, before the bias generator or the error amplifier can run, and the core stays dead. A short en-low pulse leaves leg_a charged, so no kick comes.
      - blocks startup_us
      - The start-up senses currents. It kicks the bias generator until a replica of its current passes about half its nominal value, and pulls pgate low until a replica PMOS on pgate carries more than a bias current. leg_a and leg_b are discharged while en is low.
-     - startup bench at both ramps; en-low pulse run outside CI (not run yet)
+     - startup bench at both ramps; the en-low pulse at ss_cold (X6 below)
    * - R5
      - A dead or stuck VREF is already within 1% of its own final value when the ramp ends, so the start-up figure passes it. line and psrr also pass a dead core.
      - blocks startup_us, line_mv, psrr_db as checks
@@ -44,7 +44,7 @@ Findings
      - With vccd absent both pull-downs of each level shifter are off and the outputs can read high, so en is on and every trim switch conducts.
      - degrades function at power sequencing
      - A vccd detector on vdda holds every level shifter's out low and out_b high while vccd is below about 1 V.
-     - power sequencing run outside CI (not run yet)
+     - the power sequencing runs at tt, ss_cold and ff_hot (X5 below)
    * - R7
      - Placing code 0000 half a step above the target makes codes 0000 and 1111 tie at tt, so the tt trim error is always near half a step.
      - degrades margin
@@ -70,3 +70,81 @@ Findings
      - hides a miss of trim_cover_mv
      - Code 0000 is placed between three eighths and half a step above VT27; with the string foot in eighths of a unit it now sits 0.44 of a step above, for sides of 30.9 and 31.3 mV at tt. The tc bench prints cover_mv only if both sides of the band it corrects, measured from the typical untrimmed VREF, reach 30 mV. At tt that is the run's own code 0000, so a string moved off centre shows, and at the other corners the recorded tt value.
      - tc bench, with the project's own rows trim_cover_low_mv and trim_cover_high_mv, and the measurement tests with a string two steps off centre. With the plan's first string, code 0000 sat 4.9 steps above the flattest curve at tt and the sides were 45.5 and 16.8 mV, so no cover figure was printed. With the second error amplifier and the old VT27 the sides were 29.6 and 32.6 mV, again with no cover figure, until VT27 was fixed again
+
+Decisions at the corners
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - The noise stretch row of 100 uV rms is missed: 167.3 uV at tt before the error amplifier was drawn. The error amplifier makes 117.0 uV, the core 89.8 uV, the bias generator 72.1 uV and the mirror 32.1 uV.
+     - misses a stretch row
+     - One attempt: the error amplifier's tail doubled to 4 uA, fold sinks of four units, a replica of ten, and the Miller capacitor scaled to 19.2 pF. It gave 150.9 uV, with idd 33.3 uA and a phase margin of 84.2 degrees, but every block other than the error amplifier already makes 121.5 uV. Not kept; the amplifier was restored and VT27 did not move. The row stays missed at 163.5 to 173.1 uV on the extracted leaves.
+     - noise bench at tt in a scratch copy (design notes, noise attempt); models run of 2026-12-25
+   * - D2
+     - TC after trim under mismatch is not the nominal figure. The tc bench at tt with 30 fixed-seed samples gives 19.56 to 41.46 ppm/C (mean 27.73, sigma 5.89) against 22.23 ppm/C without mismatch, because the trim to a fixed VT27 cannot follow a sample whose own flattest curve lies elsewhere.
+     - degrades margin
+     - No circuit change. The spread is set by each sample's flattest curve, which lies 6.2 mV (sigma) from VT27, and grows about 1.55 ppm/C for each millivolt of that distance. The worst sample, 13.4 mV off, reaches 41.5 ppm/C, and 50 ppm/C is about 19 mV or 3.1 sigma away. The design notes say what would narrow it.
+     - ``make mismatch`` of 2026-12-25 ("Mismatch records")
+   * - D3
+     - With L = 20 um mirror fingers, no row of the specification shows what the boost amplifiers buy: a plain cascode and a simple mirror meet every row that was run on them.
+     - none (a question of worth)
+     - Kept. In ``make compare-mirror`` the boost holds the leg currents equal to 0.07 to 0.80 nA against 0.78 to 1.41 nA for a plain cascode and 37 to 70 nA for a simple mirror, and PSRR at 10 kHz at ss_cold is 51.0 dB against 46.6 and 45.8 dB, a margin of 6.0 dB over the row where the others keep 1.6 and 0.8 dB. TC after trim, untrimmed VREF and line do not need it. Supplies and temperatures beyond the specification's were not run.
+     - ``make compare-mirror`` on the schematic ("Boosted mirror against a plain cascode and a simple mirror"; design notes, "What the boost buys")
+
+Crossing runs
+-------------
+
+Each block's shortest bench run once outside CI at the crossings of the specification's ranges, and the three cases of sequencing, en pulse and trim walk. All ran with ``make crossings`` on 2026-12-25, with the five drawn leaves extracted and the other blocks on their schematics; each case is one ``signoff sim bench/crossings.toml BENCH --corner CORNER`` (``--samples 0`` for the six blocks' benches), logged in build/crossings. No case missed a row or its own condition, so none was added to signoff/maeref.toml.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 44 20
+
+   * - id
+     - case
+     - figures
+     - run
+   * - X1
+     - ss MOS and passives, -40 C, vdda 3.0 V (ss_cold)
+     - tc 24.68 ppm/C, trim error 1.48 mV; line 0.031 mV; phase margins 82.66, 81.65 and 84.24 degrees; start-up 29.55 us at the 10 us ramp and 0 us after the 1 ms ramp; VREF 1.2277 V; idd 21.66 uA
+     - tc, line, stability, startup, vref and idd at ss_cold
+   * - X2
+     - ff MOS, low passives, 125 C, vdda 3.0 V (ff_hot_low)
+     - tc 23.49 ppm/C, trim error 1.09 mV; line 0.069 mV; phase margins 79.58, 78.66 and 81.45 degrees; start-up 12.49 us and 0 us; VREF 1.2276 V; idd 49.02 uA, the highest of all runs, under the 60 uA row
+     - the same six benches at ff_hot_low
+   * - X3
+     - ss MOS with low resistors and capacitors, 27 C, 3.3 V (ss_passives_low)
+     - tc 20.97 ppm/C, trim error 1.57 mV; line 0.046 mV; phase margins 80.07, 78.52 and 81.32 degrees; start-up 14.09 us and 0 us; VREF 1.2319 V; idd 40.04 uA
+     - the same six benches at ss_passives_low
+   * - X4
+     - ff MOS with high resistors and capacitors, 27 C, 3.3 V (ff_passives_high)
+     - tc 21.68 ppm/C, trim error 1.23 mV; line 0.028 mV; phase margins 82.24, 81.30 and 83.98 degrees; start-up 24.16 us and 0 us; VREF 1.2308 V; idd 26.91 uA
+     - the same six benches at ff_passives_high
+   * - X5
+     - vccd held at 0 while vdda ramps and stays up, then vccd rising 100 us after vdda, en tied to vccd (R6)
+     - while vccd is low: VREF at most 2.4 uV, en at most 55 nV, every trim select at most 0.18 uV and every inverse select at vdda, leg_c at most 10 uV, supply current at most 0.015 uA. After vccd rises VREF settles in 16.43 us at tt, 27.61 us at ss_cold and 8.53 us at ff_hot, against 18.83, 29.55 and 11.19 us in the startup bench's 10 us ramp
+     - sequencing at tt, ss_cold and ff_hot
+   * - X6
+     - en low for 50 us at ss_cold after VREF has settled, then high again (R4)
+     - leg_a and leg_b fall to -7.8 and -7.9 uV and VREF to 0.3 uV while en is low; VREF is within 1% of its final value 26.06 us after en rises
+     - enable_pulse at ss_cold
+   * - X7
+     - trim code stepped from 1000 to 0111 and back one code at a time while running at tt
+     - no failing step: every step moves VREF 3.889 mV the right way and settles within 1% of the step in 3.67 us at most; the lowest VREF is 1.1973 V
+     - trim_walk at tt
+
+Planted faults
+--------------
+
+Two faults are planted by the sign-off's faults check in a copy of the project, each from a patch under tests/faults:
+
+- startup_kick_polarity: the kick chain's gates tied to en in place of en_b, so the bias generator is never kicked; vref_typical_v fails (VREF -0.3 mV at tt). In signoff/maeref.toml.
+- layout_emitter_open: one emitter of Q2 left unwired in the pnp array's layout script; lvs fails. In signoff/maeref_pnp_array.toml.

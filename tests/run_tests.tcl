@@ -578,6 +578,11 @@ check missing_column {
     fails { measure::column [measure::read_table [file join $work one.dat]] vdda } "*no column*"
 }
 
+# tests of the model's, logic's and flow's scripts, each in its own file
+foreach test_file [lsort [glob -nocomplain [file join $root tests test_*.tcl]]] {
+    source $test_file
+}
+
 file delete -force $work
 puts "$passed passed, $failed failed"
 exit [expr {$failed > 0}]

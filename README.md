@@ -36,46 +36,92 @@ With en low every branch is off and vref is pulled to vss. With vccd below about
 
 ## Results
 
-Every figure below comes from the schematic with estimated wire loads (no block is drawn yet), from the run `signoff run signoff/maeref.toml` of 2026-12-24 at the three corners: tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 125 C, low). The trim target VT27 is 1.22953 V, fixed from the tc bench at tt (see the design notes).
+The pnp array, the resistor array, the mirror, the boost amplifier and the error amplifier are drawn (see Layout below). Each figure in the first table comes from the run `signoff run signoff/maeref.toml` of 2026-12-25, in which those five leaves are simulated from their extracted layouts (capacitance only) and the bias generator, start-up, trim mux, level shifters and vccd detector from their schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 125 C, low). The trim target VT27 is 1.22953 V, fixed from the tc bench at tt (see the design notes).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| tc_ppm, box, -40 to 125 C, after trim | at most 50 ppm/C | 22.23 | 24.66 | 23.54 | met |
+| tc_ppm, box, -40 to 125 C, after trim | at most 50 ppm/C | 22.23 | 24.68 | 23.57 | met |
 | tc_typical_ppm (stretch) | at most 25 ppm/C | 22.23 | | | met |
-| trim_error_mv | at most 2.0 mV | 1.709 | 1.440 | 1.172 | met |
+| trim_error_mv | at most 2.0 mV | 1.665 | 1.482 | 1.129 | met |
 | trim_step_mv | at most 4.0 mV | 3.889 | 3.888 | 3.891 | met |
-| trim_cover_mv | at least 30 mV | 31.11 | 31.11 | 31.13 | met |
+| trim_cover_mv | at least 30 mV | 31.11 | 31.10 | 31.12 | met |
 | vref_typical_v, code 0000 | 1.15 to 1.25 V | 1.2312 | | | met |
-| vref_sigma_mv, 30 samples | at most 8 mV | 4.98 | | | met |
-| line_mv, 3.0 to 3.6 V | at most 1.0 mV | 0.034 | 0.029 | 0.068 | met |
-| psrr_db at 10 kHz | at least 45 dB | 56.0 | 52.1 | 59.5 | met |
-| idd_ua | at most 60 uA | 31.3 | | | met |
-| startup_us, 10 us ramp | at most 50 us | 17.1 | 26.8 | 10.2 | met |
+| vref_sigma_mv, 30 samples | at most 8 mV | 4.96 | | | met |
+| line_mv, 3.0 to 3.6 V | at most 1.0 mV | 0.035 | 0.031 | 0.069 | met |
+| psrr_db at 10 kHz | at least 45 dB | 57.6 | 53.2 | 61.6 | met |
+| idd_ua | at most 60 uA | 32.0 | | | met |
+| startup_us, 10 us ramp | at most 50 us | 18.8 | 29.6 | 11.2 | met |
 | startup_us, 1 ms ramp | at most 50 us | 0.0 | 0.0 | 0.0 | met |
-| pm_error_deg | at least 50 deg | 81.3 | 82.7 | 79.5 | met |
-| pm_boost_core_deg | at least 50 deg | 80.6 | 81.9 | 78.9 | met |
-| pm_boost_output_deg | at least 50 deg | 83.0 | 84.3 | 81.5 | met |
-| noise_uvrms, 10 Hz to 100 kHz (stretch) | at most 100 uV | 167 | 163 | 173 | missed |
-| trim_cover_low_mv (the project's own) | at least 30 mV | 30.88 | 30.87 | 30.89 | met |
-| trim_cover_high_mv (the project's own) | at least 30 mV | 31.35 | 31.34 | 31.36 | met |
+| pm_error_deg | at least 50 deg | 81.3 | 82.7 | 79.6 | met |
+| pm_boost_core_deg | at least 50 deg | 80.1 | 81.7 | 78.4 | met |
+| pm_boost_output_deg | at least 50 deg | 82.9 | 84.2 | 81.2 | met |
+| noise_uvrms, 10 Hz to 100 kHz (stretch) | at most 100 uV | 168 | 163 | 173 | missed |
+| trim_cover_low_mv (the project's own) | at least 30 mV | 30.83 | 30.87 | 30.89 | met |
+| trim_cover_high_mv (the project's own) | at least 30 mV | 31.39 | 31.34 | 31.36 | met |
 | model_error_mv | at most 1.0 mV | | | | model not built |
 | logic_failures, logic_reset_unknowns | 0 | | | | maeref_ctrl not built |
 | flow rows (slack, violations) | 0 ns or more, 0 | | | | maeref_ctrl not built |
 
-signoff/pending lists every row not met, with its figure and reason, and everything of the specification that is not built yet. A missed stretch row does not fail the sign-off, which prints it as a note; the noise row's causes are in the design notes.
+Each drawn leaf also has a configuration of its own, signoff/LEAF.toml, which checks its DRC in KLayout and Magic, its LVS in Netgen and its extraction, and judges one row of the specification with that leaf alone extracted. The figures come from the runs `signoff run signoff/LEAF.toml` of 2026-12-25.
+
+| configuration | row | limit | tt | ss_cold | ff_hot | DRC, LVS, extraction | verdict |
+|---|---|---|---|---|---|---|---|
+| maeref_pnp_array | tc_ppm | at most 50 ppm/C | 22.23 | 24.66 | 23.54 | clean, match, done | SIGNOFF PASS, planted layout fault caught |
+| maeref_resistors | trim_step_mv | at most 4.0 mV | 3.889 | 3.888 | 3.891 | clean, match, done | SIGNOFF PASS |
+| maeref_mirror | line_mv | at most 1.0 mV | 0.041 | 0.029 | 0.068 | clean, match, done | SIGNOFF PASS |
+| maeref_boost_amp | pm_boost_core_deg | at least 50 deg | 80.3 | 81.8 | 78.7 | clean, match, done | SIGNOFF PASS |
+| maeref_error_amp | pm_error_deg | at least 50 deg | 81.3 | 82.7 | 79.7 | clean, match, done | SIGNOFF PASS |
+
+In these runs only the configuration's own leaf is extracted; the other blocks are on their schematics, which no longer carry estimated wire loads.
+
+The schematic figures before the layout, with estimated wire loads, come from the run `signoff run signoff/maeref.toml` of 2026-12-24. Against those, the extracted layout lengthened the start-up at the 10 us ramp by 1.0 to 2.8 us (ss_cold: 26.8 to 29.6 us), raised PSRR at 10 kHz by 1.1 to 2.1 dB, and moved no phase margin by more than 0.5 degrees.
+
+Under fixed-seed mismatch at tt (`make mismatch`, run of 2026-12-25, leaves extracted), the untrimmed VREF of 300 samples has a mean of 1.23134 V and a sigma of 4.74 mV (1.22045 to 1.24480 V), and the TC after trim of 30 samples runs from 19.56 to 41.46 ppm/C (mean 27.73, sigma 5.89). The design notes explain that spread.
+
+signoff/pending lists every row not met, with its figure and reason, and everything of the specification that is not built yet. A missed stretch row does not fail the sign-off, which prints it as a note. The noise row's causes, and the one attempt at it, are in the design notes.
+
+## Layout
+
+Each drawn leaf is placed from the kit's Magic device generators and wired by coordinates in one script, layout/LEAF.tcl, with the few procedures they share in layout/common.tcl. `make layout` builds the GDS of every leaf into build/layout.
+
+| leaf | area (um2) | arrangement |
+|---|---|---|
+| maeref_pnp_array | 1225 | 5 x 5 units at a 6.44 um pitch: Q1 in the centre, the eight Q2 units around it, Q3 in the middle of the top row, 15 dummies in the ring, e2 as a closed loop through the Q2 units and e1 on its axis |
+| maeref_resistors | 22189 | 7 rows of 25 units of two strips each, with a dummy strip at both ends of every row. R1 takes two columns mirrored about the centre, the string's foot fractions the middle row, and the string's centroid lies within 0.03 um of R1's |
+| maeref_mirror | 9239 | one row of M1 to M3 fingers paired on shared drains as a b c c b a, a dummy at each end, MC1 to MC3 beside it between dummies, in an n-tap guard ring |
+| maeref_boost_amp | 2097 | input pair as inp inn inn inp and loads as A B over B A, with dummies at the row ends, fold sources common-centroid, and the 1 pF MIM beside them |
+| maeref_error_amp | 58803 | the input pair as a cross-quad of W75 L20 fingers with dummies, the fold sinks and replica interleaved in one resistor array about a shared centre, the loads common-centroid, the 12.5 pF Miller MIM and its zero resistor |
+
+| | |
+|---|---|
+| ![pnp array](doc/layout_maeref_pnp_array.png) | ![resistor array](doc/layout_maeref_resistors.png) |
+| ![boost amplifier](doc/layout_maeref_boost_amp.png) | ![error amplifier](doc/layout_maeref_error_amp.png) |
+
+![mirror](doc/layout_maeref_mirror.png)
+
+The pictures are made from the built GDS by `make layout-png` (layout/render.py in KLayout).
 
 ## Use
 
-`make` runs the whole circuit at the typical corner and prints VREF, the supply current and the TC after trim. `make test` runs the project's own tests of its measurement scripts, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make resistors` types out spice/maeref_resistors.spice from spice/gen_resistors.tcl with the string foot in whole units and eighths.
+`make` runs the whole circuit at the typical corner and prints VREF, the supply current and the TC after trim. `make test` builds the layouts, runs the project's own tests of its measurement scripts, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make resistors` types out spice/maeref_resistors.spice from spice/gen_resistors.tcl with the string foot in whole units and eighths.
 
-The project needs ngspice 45, Tcl 8.6, the SKY130 kit under $PDK_ROOT and the machine's sign-off command `signoff`, which judges every row against the specification's locked limits. Only a run that ends SIGNOFF PASS is signed off.
+Three targets run what is too long for CI and write their results for the documents:
+
+| target | what it runs | where the results go |
+|---|---|---|
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges, power sequencing, an enable pulse and a trim walk (bench/crossings.toml) | build/crossings, recorded in the design review (Crossing runs) |
+| `make mismatch` | the vref bench with 300 fixed-seed samples and the tc bench with 30, at tt | the mismatch records in doc/ |
+| `make compare-mirror` | the boosted mirror against a plain cascode and a simple mirror, each with long and short fingers, in patched copies at every corner | the mirror comparison in doc/ |
+
+The project needs ngspice 45, Tcl 8.6, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT and the machine's sign-off command `signoff`, which judges every row against the specification's locked limits. Only a run that ends SIGNOFF PASS is signed off.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
 | spice | one subcircuit a file: the leaf blocks and the levels maeref, maeref_core and maeref_boosted_mirror |
-| bench | ngspice decks, one a bench, and the Tcl post scripts with their shared measurement procedures |
-| tests | tests of the measurement procedures, with their inputs in tests/cases |
-| signoff | the sign-off configuration, the copy of the locked limits, and the pending list |
-| doc | the design review table and the design notes |
+| layout | one Magic script a drawn leaf, the procedures they share, and the KLayout script that renders the pictures |
+| bench | ngspice decks, one a bench, with the include files that every deck shares, the Tcl post scripts and their measurement procedures, and the patches of the mirror comparison in bench/variants |
+| tests | tests of the measurement procedures, with their inputs in tests/cases, and the planted faults in tests/faults |
+| signoff | the sign-off configurations (the whole circuit and each drawn leaf), the copies of the locked limits, and the pending list |
+| doc | the design review table, the design notes, the mismatch records, the mirror comparison and the layout pictures |
