@@ -7,7 +7,7 @@ FOOT_EIGHTHS ?= 7
 LEAVES := maeref_pnp_array maeref_resistors maeref_mirror maeref_boost_amp maeref_error_amp
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical test unit signoff pending resistors layout crossings mismatch compare-mirror layout-png clean
+.PHONY: all typical test unit signoff pending resistors layout crossings mismatch compare-mirror layout-png datasheet flow model-records clean
 
 all: typical
 
@@ -30,6 +30,10 @@ test: layout
 
 unit:
 	tclsh tests/run_tests.tcl
+
+# stock OpenROAD flow of maeref_ctrl on sky130hd in build/flow, then its timing at both corners and its violations
+flow:
+	tclsh flow/run_flow.tcl
 
 # each leaf's script draws it in build/layout and writes LEAF.gds there
 layout: $(LEAVES:%=build/layout/%.gds)
@@ -74,6 +78,24 @@ mismatch:
 compare-mirror:
 	tclsh bench/compare_mirror.tcl > build/compare_mirror.rst
 	mv build/compare_mirror.rst doc/compare_mirror.rst
+
+# runs outside CI: the datasheet's plots in doc/datasheet_*.png and their figures in build/datasheet/figures.txt,
+# from runs of bench/datasheet.toml at three corners and the sample folders of make mismatch
+datasheet: layout
+	@command -v gnuplot > /dev/null || (apt-get update && apt-get install -y gnuplot-nox)
+	tclsh bench/datasheet.tcl
+
+# runs outside CI: the model bench at tt, ss_cold and ff_hot, then the model's VREF over temperature for every
+# code and against vdda from the parameter sets of those runs, into build/model_records and doc/model_records.rst;
+# the tt set becomes model/maeref_model_params.svh
+MODEL_CONFIG ?= signoff/maeref.toml
+model-records: layout
+	@mkdir -p build/model_records
+	$(SIGNOFF) sim $(MODEL_CONFIG) model --corner tt,ss_cold,ff_hot -j 1 --out build/model_records/signoff \
+	    > build/model_records/signoff.log 2>&1 || (cat build/model_records/signoff.log; exit 1)
+	tclsh bench/model_records.tcl build/model_records/signoff build/model_records "make model-records" \
+	    > build/model_records/model_records.rst
+	mv build/model_records/model_records.rst doc/model_records.rst
 
 # pictures of the drawn leaves for the docs, rendered from the built GDS
 layout-png: layout

@@ -208,3 +208,21 @@ Findings from the first circuit, closed at the corners
 ------------------------------------------------------
 
 The mirror's first cascodes (W10 L2) passed 0.11 to 0.55 uA from drain to n-well at ff, 125 C in the boost amplifier's own bench, and the output leg ran about 5% below the core legs there. With the W20 L4 cascodes, an operating point of the whole circuit at ff_hot gives MC1 and MC3 the same current (7.484 uA) to within 1 ppm at 3.0 and 3.6 V, with isub under 1 pA. The bias generator's current moves from 0.72 to 1.30 uA between ss_cold and ff_hot, as a constant-gm generator with one resistor does, and vxref's drop from vdda moves from 0.34 to 0.68 V. The crossing runs in the design review (X1 to X4), at both ends of these ranges and with the passives against the transistors, missed no row.
+
+Model parameters from the core alone
+------------------------------------
+
+The model bench first balanced the core's legs with a high-gain servo around the pnp and resistor arrays. The solver left the two leg currents unequal by enough to move VBE by up to 0.5 mV, so the fitted curvature was wrong. The bench now finds the balancing current by two secant passes over the temperature sweep at reltol 1e-7, and fails if the legs still differ by more than 20 nV. The default tolerance left about 10 uV of scatter between temperature points.
+
+The first model took the error amplifier's offset as a constant, its mean over temperature. Its largest difference from the transistors was 0.39 to 0.40 mV, and its TC after trim read up to 3 ppm/C away from the transistors' (26.48 against 23.57 ppm/C at ff_hot). The offset drifts by about 0.42 uV/C, and at a string ratio near 9 that is a slope of 3.8 uV/C at VREF. With the drift as a second offset parameter the difference fell to 0.17 mV at every corner and the TC to within 1.1 ppm/C (``make model-records`` of 2026-12-25).
+
+The line bench prints VREF with six digits, which is 10 uV and too coarse for a slope of 0.06 mV/V. The model bench reads the sweep from a data file of its own run instead.
+
+Icarus Verilog looks for an include in the working folder and then on -I, never beside the file that includes it, and Verilator searches differently. The model bench therefore compiles a copy of the model in each run folder beside that corner's parameters, so neither simulator can pick up the committed tt set by accident.
+
+At 125 C about 0.84 nA leaves the string taps, probably through the trim mux's junctions (not confirmed). It lowers VREF by about 0.1 mV at every corner's hot end and is not in the model.
+
+Trim codes read as octal numbers
+--------------------------------
+
+The first mismatch records printed the chosen code 0011 as 9, because a Tcl expression reads a string with a leading zero as an octal number. The records' tests, which give each typed-in sample its own code, caught it, and the script now keeps codes as strings.

@@ -144,7 +144,9 @@ Each block's shortest bench run once outside CI at the crossings of the specific
 Planted faults
 --------------
 
-Two faults are planted by the sign-off's faults check in a copy of the project, each from a patch under tests/faults:
+Four faults are planted by the sign-off's faults check in a copy of the project, each from a patch under tests/faults:
 
 - startup_kick_polarity: the kick chain's gates tied to en in place of en_b, so the bias generator is never kicked; vref_typical_v fails (VREF -0.3 mV at tt). In signoff/maeref.toml.
 - layout_emitter_open: one emitter of Q2 left unwired in the pnp array's layout script; lvs fails. In signoff/maeref_pnp_array.toml.
+- r1_unit_shorted: a jumper of R1 in the resistor array's layout script drawn from the wrong head, which shorts one of R1's 14 units. The leg current rises by a thirteenth, and so does the model's string ratio, which the model bench fits from the extracted array. vref_typical_v fails (VREF 1.27253 V at tt, in the faults check of 2026-12-25). In signoff/maeref.toml.
+- ready_one_clock_early: the terminal count of maeref_ctrl's ready counter one short; logic_failures fails (ready rises 499 clocks after en_q, twice). In signoff/maeref.toml.

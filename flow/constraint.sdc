@@ -1,0 +1,19 @@
+current_design maeref_ctrl
+
+set period 100.0
+set port_delay [expr {0.2 * $period}]
+
+create_clock -name clk -period $period [get_ports clk]
+set_clock_uncertainty 0.2 [get_clocks clk]
+if {[info exists ::clock_tree_built] && $::clock_tree_built} {
+    set_propagated_clock [get_clocks clk]
+}
+
+set inputs [all_inputs -no_clocks]
+set_driving_cell -lib_cell sky130_fd_sc_hd__buf_2 -pin X $inputs
+set_input_delay $port_delay -clock clk $inputs
+set_output_delay $port_delay -clock clk [all_outputs]
+set_load 0.01 [all_outputs]
+
+set_timing_derate -early 0.95
+set_timing_derate -late 1.05
