@@ -467,3 +467,18 @@ proc measure::noise_totals {path} {
     }
     return $devices
 }
+
+# a reStructuredText list-table of a header row and data rows, on standard output
+proc measure::rst_table {header rows} {
+    puts ".. list-table::"
+    puts "   :header-rows: 1"
+    puts ""
+    foreach row [concat [list $header] $rows] {
+        set marker "*"
+        foreach cell $row {
+            puts "   $marker - $cell"
+            set marker " "
+        }
+    }
+    puts ""
+}

@@ -51,19 +51,6 @@ proc passed {rows name} {
     return $values
 }
 
-proc table {header rows} {
-    puts ".. list-table::"
-    puts "   :header-rows: 1"
-    puts ""
-    foreach row [concat [list $header] $rows] {
-        set marker "*"
-        foreach cell $row {
-            puts "   $marker - $cell"
-            set marker " "
-        }
-    }
-    puts ""
-}
 
 proc failures {rows} {
     foreach row $rows {
@@ -86,7 +73,7 @@ puts ""
 puts "Untrimmed VREF, code 0000"
 puts "-------------------------"
 puts ""
-table {samples failed "mean (V)" "sigma (mV)" "lowest (V)" "highest (V)"} [list [list [llength $vref_rows] \
+measure::rst_table {samples failed "mean (V)" "sigma (mV)" "lowest (V)" "highest (V)"} [list [list [llength $vref_rows] \
     [expr {[llength $vref_rows] - [dict get $vref count]}] [format %.5f [expr {[dict get $vref mean] / 1e3}]] \
     [format %.3f [dict get $vref sigma]] [format %.5f [expr {[dict get $vref lowest] / 1e3}]] \
     [format %.5f [expr {[dict get $vref highest] / 1e3}]]]]
@@ -95,7 +82,7 @@ puts ""
 puts "TC after trim"
 puts "-------------"
 puts ""
-table {samples failed "mean (ppm/C)" "sigma (ppm/C)" "best (ppm/C)" "worst (ppm/C)"} [list [list [llength $tc_rows] \
+measure::rst_table {samples failed "mean (ppm/C)" "sigma (ppm/C)" "best (ppm/C)" "worst (ppm/C)"} [list [list [llength $tc_rows] \
     [expr {[llength $tc_rows] - [dict get $tc count]}] [format %.2f [dict get $tc mean]] [format %.2f [dict get $tc sigma]] \
     [format %.2f [dict get $tc lowest]] [format %.2f [dict get $tc highest]]]]
 failures $tc_rows
@@ -125,4 +112,4 @@ foreach row [lsort -integer -index 1 $tc_rows] {
 puts "Each sample's code 0000 and its own flattest curve at 27 C, the code that the trim to VT27 chose, and the TC"
 puts "that this code left."
 puts ""
-table {seed "code 0000 at 27 C (V)" "flattest curve at 27 C (V)" "chosen code" "TC after trim (ppm/C)" "trim error (mV)"} $seeds
+measure::rst_table {seed "code 0000 at 27 C (V)" "flattest curve at 27 C (V)" "chosen code" "TC after trim (ppm/C)" "trim error (mV)"} $seeds

@@ -92,19 +92,6 @@ foreach corner $corners {
     }
 }
 
-proc table {header rows} {
-    puts ".. list-table::"
-    puts "   :header-rows: 1"
-    puts ""
-    foreach row [concat [list $header] $rows] {
-        set marker "*"
-        foreach cell $row {
-            puts "   $marker - $cell"
-            set marker " "
-        }
-    }
-    puts ""
-}
 
 proc corner_row {label format key} {
     global corners results
@@ -127,7 +114,7 @@ puts ""
 puts "The model's largest difference from the transistors covers -40 to 125 C in 5 C steps at code 0000 and at the\
 chosen code, in Icarus Verilog and Verilator. The box TC of the model's curve at the chosen code is listed beside the transistors' own."
 puts ""
-table [concat row $corners] [list \
+measure::rst_table [concat row $corners] [list \
     [corner_row "error_mv (mV)" %.4f error_mv] \
     [corner_row "simulators_uv (uV)" %.4f simulators_uv] \
     [corner_row "chosen code" %s chosen] \
@@ -149,13 +136,13 @@ foreach name $model::parameter_names {
     }
     lappend rows [corner_row $label %.7g [list params $name]]
 }
-table [concat parameter $corners] $rows
+measure::rst_table [concat parameter $corners] $rows
 
 puts "Data files"
 puts "----------"
 puts ""
 puts "The model's curves for the datasheet are in $records, one pair of files a corner:"
 puts ""
-table {file contents} [list \
+measure::rst_table {file contents} [list \
     [list "vref_temperature_CORNER.dat" "VREF (V) from -40 to 125 C in 5 C steps at the corner's supply, one column a code in tap order"] \
     [list "vref_supply_CORNER.dat" "VREF (V) of code 0000 against vdda from 0 to 3.6 V in 10 mV steps at the corner's temperature"]]

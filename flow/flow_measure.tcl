@@ -1,14 +1,6 @@
-namespace eval flow_measure {
-    proc read_report {path} {
-        if {![file isfile $path]} {
-            error "no report $path"
-        }
-        set handle [open $path r]
-        set text [read $handle]
-        close $handle
-        return $text
-    }
+source [file join [file dirname [file dirname [file normalize [info script]]]] bench measure.tcl]
 
+namespace eval flow_measure {
     # worst slack of an OpenSTA report_checks report whose paths are all of the given type (max or min)
     proc worst_slack {text type} {
         if {[regexp -line {^\s*No paths found\.} $text]} {

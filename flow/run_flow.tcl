@@ -55,12 +55,12 @@ if {[catch {
     set figures {}
     foreach corner {slow fast} {
         dict set figures setup_slack_${corner}_ns \
-            [flow_measure::worst_slack [flow_measure::read_report [file join $out setup_$corner.rpt]] max]
+            [flow_measure::worst_slack [measure::read_text [file join $out setup_$corner.rpt]] max]
         dict set figures hold_slack_${corner}_ns \
-            [flow_measure::worst_slack [flow_measure::read_report [file join $out hold_$corner.rpt]] min]
+            [flow_measure::worst_slack [measure::read_text [file join $out hold_$corner.rpt]] min]
     }
-    set routing_log [flow_measure::read_report [file join $out routing.log]]
-    set markers [flow_measure::drc_markers [flow_measure::read_report [file join $reports 5_route_drc.rpt]]]
+    set routing_log [measure::read_text [file join $out routing.log]]
+    set markers [flow_measure::drc_markers [measure::read_text [file join $reports 5_route_drc.rpt]]]
     set antennas [flow_measure::antenna_violations $routing_log]
     set unrouted [flow_measure::unrouted_nets $routing_log]
 } message]} {

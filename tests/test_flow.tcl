@@ -4,7 +4,7 @@ source [file join $root flow flow_measure.tcl]
 
 proc flow_case {name} {
     global root
-    return [flow_measure::read_report [file join $root tests cases $name]]
+    return [measure::read_text [file join $root tests cases $name]]
 }
 
 # the same report with its paths in the opposite order
@@ -40,7 +40,7 @@ check flow_slack_wrong_path_type {
 }
 check flow_slack_missing_report {
     global work
-    fails { flow_measure::read_report [file join $work no_such.rpt] } "no report *"
+    fails { measure::read_text [file join $work no_such.rpt] } "*cannot read*"
 }
 check flow_slack_garbled_number {
     set text [string map {"77.9466   slack" "77.94x6   slack"} [flow_case flow_setup.rpt]]
