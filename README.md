@@ -34,9 +34,13 @@ It is a three-leg current-mode bandgap. One PMOS mirror feeds a diode leg (Q1), 
 
 With en low every branch is off and vref is pulled to vss. With vccd below about 1 V the control inputs read as low.
 
+## Control logic and model
+
+maeref_ctrl (rtl/maeref_ctrl.sv) is the digital side, synthesised for sky130hd in the vccd domain and built for a 10 MHz clock. It registers en and the trim code for maeref's pins (en_q, trim_q), resets to off and code 0000, and raises ready 500 clocks (50 us) after en_q rises. model/maeref_model.sv is a real-number model of maeref's pins for chip simulations in Icarus Verilog and Verilator, whose parameters come from block simulations at each corner. The datasheet (doc/datasheet.rst) gives their ports, timing and use.
+
 ## Results
 
-The pnp array, the resistor array, the mirror, the boost amplifier and the error amplifier are drawn (see Layout below). Each figure in the first table comes from the run `signoff run signoff/maeref.toml` of 2026-12-25, in which those five leaves are simulated from their extracted layouts (capacitance only) and the bias generator, start-up, trim mux, level shifters and vccd detector from their schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 125 C, low). The trim target VT27 is 1.22953 V, fixed from the tc bench at tt (see the design notes).
+The pnp array, the resistor array, the mirror, the boost amplifier and the error amplifier are drawn (see Layout below). Each figure in the first table comes from the run `signoff run signoff/maeref.toml` of 2026-12-25 that .ci/run made on a clean clone of commit 90a76f4 (SIGNOFF PASS, the three planted faults of this configuration caught), in which those five leaves are simulated from their extracted layouts (capacitance only) and the bias generator, start-up, trim mux, level shifters and vccd detector from their schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 125 C, low). The trim target VT27 is 1.22953 V, fixed from the tc bench at tt (see the design notes).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -58,11 +62,15 @@ The pnp array, the resistor array, the mirror, the boost amplifier and the error
 | noise_uvrms, 10 Hz to 100 kHz (stretch) | at most 100 uV | 168 | 163 | 173 | missed |
 | trim_cover_low_mv (the project's own) | at least 30 mV | 30.83 | 30.87 | 30.89 | met |
 | trim_cover_high_mv (the project's own) | at least 30 mV | 31.39 | 31.34 | 31.36 | met |
-| model_error_mv | at most 1.0 mV | | | | model not built |
-| logic_failures, logic_reset_unknowns | 0 | | | | maeref_ctrl not built |
-| flow rows (slack, violations) | 0 ns or more, 0 | | | | maeref_ctrl not built |
+| model_error_mv, model against transistors | at most 1.0 mV | 0.167 | 0.166 | 0.167 | met |
+| model_simulators_uv (the project's own) | at most 10 uV | 0 | 0 | 0 | met |
+| logic_failures | 0 | 0 | | | met |
+| logic_reset_unknowns | 0 | 0 | | | met |
+| flow_setup_slow_ns, flow_hold_slow_ns | at least 0 ns | 77.95, 0.786 | | | met |
+| flow_setup_fast_ns, flow_hold_fast_ns | at least 0 ns | 79.18, 0.107 | | | met |
+| flow_violations (routing, antenna, unrouted) | 0 | 0 | | | met |
 
-Each drawn leaf also has a configuration of its own, signoff/LEAF.toml, which checks its DRC in KLayout and Magic, its LVS in Netgen and its extraction, and judges one row of the specification with that leaf alone extracted. The figures come from the runs `signoff run signoff/LEAF.toml` of 2026-12-25.
+Each drawn leaf also has a configuration of its own, signoff/LEAF.toml, which checks its DRC in KLayout and Magic, its LVS in Netgen and its extraction, and judges one row of the specification with that leaf alone extracted. The figures come from the runs `signoff run signoff/LEAF.toml` of 2026-12-25 in the same .ci/run.
 
 | configuration | row | limit | tt | ss_cold | ff_hot | DRC, LVS, extraction | verdict |
 |---|---|---|---|---|---|---|---|
@@ -105,15 +113,17 @@ The pictures are made from the built GDS by `make layout-png` (layout/render.py 
 
 `make` runs the whole circuit at the typical corner and prints VREF, the supply current and the TC after trim. `make test` builds the layouts, runs the project's own tests of its measurement scripts, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make resistors` types out spice/maeref_resistors.spice from spice/gen_resistors.tcl with the string foot in whole units and eighths.
 
-Three targets run what is too long for CI and write their results for the documents:
+`make flow` runs the stock OpenROAD flow on maeref_ctrl and prints its slack and violations, as the flow bench does in the sign-off. Five targets run what is too long for CI and write their results for the documents:
 
 | target | what it runs | where the results go |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, power sequencing, an enable pulse and a trim walk (bench/crossings.toml) | build/crossings, recorded in the design review (Crossing runs) |
 | `make mismatch` | the vref bench with 300 fixed-seed samples and the tc bench with 30, at tt | the mismatch records in doc/ |
 | `make compare-mirror` | the boosted mirror against a plain cascode and a simple mirror, each with long and short fingers, in patched copies at every corner | the mirror comparison in doc/ |
+| `make model-records` | the model bench at the three corners, then the model for all sixteen codes over temperature and against vdda | the model records in doc/, the tt parameters in model/, curves in build/model_records |
+| `make datasheet` | the benches of bench/datasheet.toml at the three corners (curves of PSRR, noise, the supply ramp and the disabled current), with the tc and startup benches and the mismatch records | the datasheet's plots in doc/, figures in build/datasheet/figures.txt |
 
-The project needs ngspice 45, Tcl 8.6, Magic, Netgen, KLayout, the SKY130 kit under $PDK_ROOT and the machine's sign-off command `signoff`, which judges every row against the specification's locked limits. Only a run that ends SIGNOFF PASS is signed off.
+The project needs ngspice 45, Tcl 8.6, Magic, Netgen, KLayout, Icarus Verilog 13, Verilator 5, the OpenROAD flow scripts under $FLOW_HOME with Yosys (read_slang built in), the SKY130 kit under $PDK_ROOT and the machine's sign-off command `signoff`, which judges every row against the specification's locked limits. Only a run that ends SIGNOFF PASS is signed off. `make datasheet` also needs gnuplot, which it installs from Debian's packages when it is missing.
 
 ## Layout of the repository
 
@@ -121,7 +131,10 @@ The project needs ngspice 45, Tcl 8.6, Magic, Netgen, KLayout, the SKY130 kit un
 |---|---|
 | spice | one subcircuit a file: the leaf blocks and the levels maeref, maeref_core and maeref_boosted_mirror |
 | layout | one Magic script a drawn leaf, the procedures they share, and the KLayout script that renders the pictures |
-| bench | ngspice decks, one a bench, with the include files that every deck shares, the Tcl post scripts and their measurement procedures, and the patches of the mirror comparison in bench/variants |
+| bench | ngspice decks, one a bench, with the include files that every deck shares, the Tcl post scripts and their measurement procedures, the command benches of the model and the logic with their testbenches, the datasheet's decks and plot script, and the patches of the mirror comparison in bench/variants |
+| rtl | maeref_ctrl, the control logic |
+| model | the real-number model and its tt parameters, generated by bench/model.tcl |
+| flow | the script, configuration and constraints that run the stock OpenROAD flow on maeref_ctrl, and the procedures that read its reports |
 | tests | tests of the measurement procedures, with their inputs in tests/cases, and the planted faults in tests/faults |
 | signoff | the sign-off configurations (the whole circuit and each drawn leaf), the copies of the locked limits, and the pending list |
-| doc | the design review table, the design notes, the mismatch records, the mirror comparison and the layout pictures |
+| doc | the datasheet and its plots, the design review table, the design notes, the mismatch and model records, the mirror comparison and the layout pictures |
