@@ -1,18 +1,19 @@
 .subckt maeref_bias vdda vss en vbn vbp vcn vcp vxref bias_sense
 * enable inverter
-xinv_p en_b en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xinv_p en_b en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
 xinv_n en_b en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * beta multiplier, 1 uA a branch
 * the diode is the w=2 l=4 unit that the amplifiers copy, the ratio side is four of them for k=4
+* a source that the layout shares with a neighbour carries half the diffusion, as for the ratio units in pairs
 xdiode bias_sense bias_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xratio_a vbp bias_sense degen vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xratio_b vbp bias_sense degen vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xratio_c vbp bias_sense degen vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xratio_d vbp bias_sense degen vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xratio_a vbp bias_sense degen vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xratio_b vbp bias_sense degen vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xratio_c vbp bias_sense degen vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
+xratio_d vbp bias_sense degen vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.29 pd=4.58 ps=2.29
 * w=4 l=4 is the vbp unit
-xmirror bias_sense vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xload vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmirror bias_sense vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=0.58 pd=8.58 ps=4.29
+xload vbp vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=4 ad=1.16 as=0.58 pd=8.58 ps=4.29
 
 * degeneration, two 47 kohm units
 * k=4 leaves about 90 mV across it at 1 uA
@@ -22,7 +23,7 @@ xdegen_2 degen_1 vss vss sky130_fd_pr__res_high_po_0p69 l=94
 * vbn, 0.5 uA
 * l=7.5 on the source trims the w=2 l=4 copy on vbn to the current of the diode
 xvbn_source vbn vbp vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=4 l=7.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xvbn_diode vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvbn_diode vbn vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.29 pd=4.58 ps=2.29
 
 * vcn, 0.5 uA
 * w=0.5 l=12 puts the diode about 0.3 V above a w=2 l=4 unit
@@ -32,7 +33,7 @@ xvcn_diode vcn vcn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=12 ad=0.145 as=0
 * vxref and vcp, 0.5 uA
 * 22 units (1.03 Mohm) put vxref about 0.47 V below vdda, rising with temperature like the mirror's saturation voltage
 * the diode runs at the density of a w=4 l=1 cascode at 1 uA and with the same body bias, so a vbp source under that cascode keeps the vxref drop
-xvcp_sink vcp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xvcp_sink vcp vbn vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=8 ad=0.58 as=0.29 pd=4.58 ps=2.29
 xvcp_diode vcp vcp vxref vdda sky130_fd_pr__pfet_g5v0d10v5 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xxref_1 vdda xref_1 vss sky130_fd_pr__res_high_po_0p69 l=94
 xxref_2 xref_1 xref_2 vss sky130_fd_pr__res_high_po_0p69 l=94
@@ -58,19 +59,10 @@ xxref_21 xref_20 xref_21 vss sky130_fd_pr__res_high_po_0p69 l=94
 xxref_22 xref_21 vxref vss sky130_fd_pr__res_high_po_0p69 l=94
 
 * off state
-xoff_sense bias_sense en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff_vbn vbn en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_sense bias_sense en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xoff_vbn vbn en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
 xoff_vcn vcn en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xoff_vbp vbp en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xoff_vbp vbp en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.145 pd=2.58 ps=1.29
 xoff_vcp vcp en vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* estimated wiring
-cw_en_b en_b vss 3f
-cw_bias_sense bias_sense vss 10f
-cw_degen degen vss 5f
-cw_vbp vbp vdda 30f
-cw_vbn vbn vss 30f
-cw_vcn vcn vss 20f
-cw_vcp vcp vdda 20f
-cw_vxref vxref vdda 10f
 .ends maeref_bias

@@ -5,13 +5,14 @@ xinv_n en_b en vss vss sky130_fd_pr__nfet_g5v0d10v5 w=0.5 l=0.5 ad=0.145 as=0.14
 
 * bias kick
 * six 0.42/20 in series make a reference of about 0.26 uA that needs no bias
+* the inner links share their diffusion
 * the replica carries about two thirds of the bias current, so the kick stops once the generator gives about 0.35 uA of its own
-xkick_ref_1 kick_ref_1 en_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkick_ref_2 kick_ref_2 en_b kick_ref_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkick_ref_3 kick_ref_3 en_b kick_ref_2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkick_ref_4 kick_ref_4 en_b kick_ref_3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkick_ref_5 kick_ref_5 en_b kick_ref_4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xkick_ref_6 kick_sense en_b kick_ref_5 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xkick_ref_1 kick_ref_1 en_b vdda vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xkick_ref_2 kick_ref_2 en_b kick_ref_1 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xkick_ref_3 kick_ref_3 en_b kick_ref_2 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
+xkick_ref_4 kick_ref_4 en_b kick_ref_3 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.0609 as=0.1218 pd=0.71 ps=1.42
+xkick_ref_5 kick_ref_5 en_b kick_ref_4 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.0609 as=0.0609 pd=0.71 ps=0.71
+xkick_ref_6 kick_sense en_b kick_ref_5 vdda sky130_fd_pr__pfet_g5v0d10v5 w=0.42 l=20 ad=0.1218 as=0.0609 pd=1.42 ps=0.71
 xkick_replica kick_sense bias_sense vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * source follower into bias_sense, long so the kick stays in the uA range
 xkick vdda kick_sense bias_sense vss sky130_fd_pr__nfet_g5v0d10v5 w=0.42 l=10 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -29,12 +30,8 @@ xpull pgate pull_gate vss vss sky130_fd_pr__nfet_g5v0d10v5 w=2 l=4 ad=0.58 as=0.
 
 * leg discharge
 * l=1 keeps the leakage into the legs in the tens of pA at 125 C
-xclear_a leg_a en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xclear_b leg_b en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* the two clears share one source diffusion
+xclear_a leg_a en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
+xclear_b leg_b en_b vss vss sky130_fd_pr__nfet_g5v0d10v5 w=1 l=1 ad=0.29 as=0.145 pd=2.58 ps=1.29
 
-* estimated wiring
-cw_en_b en_b vss 5f
-cw_kick_sense kick_sense vss 3f
-cw_pull_sense pull_sense vss 3f
-cw_pull_gate pull_gate vss 3f
 .ends maeref_startup
