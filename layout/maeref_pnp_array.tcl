@@ -68,6 +68,20 @@ for {set row 0} {$row < 5} {incr row} {
     }
 }
 
+# collector rings on metal1
+# The kit cell returns base and collector on li rings only, about 20 ohm between Q1 and the Q2 units
+# across the array, so every ring gets metal1 over a row of contacts.
+for {set row 0} {$row < 5} {incr row} {
+    for {set column 0} {$column < 5} {incr column} {
+        foreach {x1 y1 x2 y2} {0.13 0.13 0.625 6.57  6.075 0.13 6.57 6.57  0.13 0.13 6.57 0.625  0.13 6.075 6.57 6.57} {
+            unit_rect metal1 $row $column $x1 $y1 $x2 $y2
+        }
+        foreach {x1 y1 x2 y2} {0.26 0.8 0.495 5.9  6.205 0.8 6.44 5.9  0.8 0.26 5.9 0.495  0.8 6.205 5.9 6.44} {
+            unit_rect mcon $row $column $x1 $y1 $x2 $y2
+        }
+    }
+}
+
 # vss frame
 rect metal1 0.13 0.13 0.625 $far
 rect metal1 [expr {$far - 0.495}] 0.13 $far $far
@@ -79,32 +93,33 @@ pin vss metal1 0.13 0.13 0.625 0.625
 for {set row 0} {$row < 5} {incr row} {
     for {set column 0} {$column < 5} {incr column} {
         if {[lindex $roles $row $column] ne "d"} {
-            unit_rect via1 $row $column 2.85 2.85 3.85 3.85
-            unit_rect metal2 $row $column 2.75 2.75 3.95 3.95
+            unit_rect via1 $row $column 2.05 2.05 4.65 4.65
+            unit_rect metal2 $row $column 1.95 1.95 4.75 4.75
         }
     }
 }
 
-# e2 ring through the q2 centres
+# e2 ring through the q2 centres, 3 um wide to keep its drop to the units near 2 uV
 set left [centre_x 1]
 set right [centre_x 3]
-rect metal2 [expr {$left - 0.6}] [expr {[centre_y 1] - 0.6}] [expr {$right + 0.6}] [expr {[centre_y 1] + 0.6}]
-rect metal2 [expr {$left - 0.6}] [expr {[centre_y 3] - 0.6}] [expr {$right + 0.6}] [expr {[centre_y 3] + 0.6}]
-rect metal2 [expr {$left - 0.6}] -2.4 [expr {$left + 0.6}] [expr {[centre_y 1] + 0.6}]
-rect metal2 [expr {$right - 0.6}] -2.4 [expr {$right + 0.6}] [expr {[centre_y 1] + 0.6}]
-rect metal2 [expr {$left - 0.6}] -2.4 [expr {$right + 0.6}] -1.2
-pin e2 metal2 [expr {$left - 0.6}] -2.4 [expr {$left + 0.6}] -1.2
+set half 1.5
+rect metal2 [expr {$left - $half}] [expr {[centre_y 1] - $half}] [expr {$right + $half}] [expr {[centre_y 1] + $half}]
+rect metal2 [expr {$left - $half}] [expr {[centre_y 3] - $half}] [expr {$right + $half}] [expr {[centre_y 3] + $half}]
+rect metal2 [expr {$left - $half}] -4.2 [expr {$left + $half}] [expr {[centre_y 1] + $half}]
+rect metal2 [expr {$right - $half}] -4.2 [expr {$right + $half}] [expr {[centre_y 1] + $half}]
+rect metal2 [expr {$left - $half}] -4.2 [expr {$right + $half}] -1.2
+pin e2 metal2 [expr {$left - $half}] -4.2 [expr {$left + $half}] -1.2
 
 # e1 on metal3 down the middle column
 set middle [centre_x 2]
 set core [centre_y 2]
-rect via2 [expr {$middle - 0.5}] [expr {$core - 0.5}] [expr {$middle + 0.5}] [expr {$core + 0.5}]
-rect metal3 [expr {$middle - 0.6}] -3.6 [expr {$middle + 0.6}] [expr {$core + 0.6}]
-pin e1 metal3 [expr {$middle - 0.6}] -3.6 [expr {$middle + 0.6}] -2.8
+rect via2 [expr {$middle - 1.2}] [expr {$core - 1.2}] [expr {$middle + 1.2}] [expr {$core + 1.2}]
+rect metal3 [expr {$middle - $half}] -4.2 [expr {$middle + $half}] [expr {$core + $half}]
+pin e1 metal3 [expr {$middle - $half}] -4.2 [expr {$middle + $half}] -3.4
 
 # e3 out of the top
-rect metal2 [expr {$middle - 0.6}] [centre_y 0] [expr {$middle + 0.6}] [expr {$far + 1.8}]
-pin e3 metal2 [expr {$middle - 0.6}] [expr {$far + 1.0}] [expr {$middle + 0.6}] [expr {$far + 1.8}]
+rect metal2 [expr {$middle - $half}] [centre_y 0] [expr {$middle + $half}] [expr {$far + 1.8}]
+pin e3 metal2 [expr {$middle - $half}] [expr {$far + 1.0}] [expr {$middle + $half}] [expr {$far + 1.8}]
 
 gds write maeref_pnp_array.gds
 quit -noprompt

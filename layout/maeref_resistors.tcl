@@ -58,6 +58,28 @@ proc tie_strips {row side first last} {
     rect metal1 [expr {[strip_x $first] + 0.02}] $y1 [expr {[strip_x $last] + 2.83}] $y2
 }
 
+# a unit's two heads on metal2 and metal3 over via arrays, so that a string current leaving through them
+# sees about 0.1 ohm
+proc head_stack {row side slot} {
+    lassign [head_y $row $side] y1 y2
+    set x1 [expr {[strip_x [expr {2 * $slot + 1}]] + 0.32}]
+    set x2 [expr {[strip_x [expr {2 * $slot + 2}]] + 2.53}]
+    foreach layer {via1 via2} {
+        rect $layer $x1 [expr {$y1 + 0.3}] $x2 [expr {$y2 - 0.3}]
+    }
+}
+
+# the string's crossing over an R1 unit, on metal2 and metal3 the height of the heads
+# its ends stay clear of the taps' metal2 in the gaps between units
+proc bridge {row side from to} {
+    lassign [head_y $row $side] y1 y2
+    head_stack $row $side $from
+    head_stack $row $side $to
+    foreach layer {metal2 metal3} {
+        rect $layer [expr {[strip_x [expr {2 * $from + 1}]] + 0.2}] $y1 [expr {[strip_x [expr {2 * $to + 2}]] + 2.65}] $y2
+    }
+}
+
 proc tie {row side slot_list} {
     set slot_list [lsort -integer $slot_list]
     set start [lindex $slot_list 0]
@@ -65,12 +87,7 @@ proc tie {row side slot_list} {
     foreach slot [lrange $slot_list 1 end] {
         if {$slot != $previous + 1} {
             tie_strips $row $side [expr {2 * $start + 1}] [expr {2 * $previous + 2}]
-            set y [head_center $row $side]
-            set x1 [strip_center [expr {2 * $previous + 2}]]
-            set x2 [strip_center [expr {2 * $slot + 1}]]
-            via1 $x1 $y
-            via1 $x2 $y
-            rect metal2 $x1 [expr {$y - 0.25}] $x2 [expr {$y + 0.25}]
+            bridge $row $side $previous $slot
             set start $slot
         }
         set previous $slot
@@ -132,15 +149,15 @@ foreach node $nodes {
     tie {*}$node
 }
 
-# riser from row 0 up to row 4 over the right dummies
-set riser_x [strip_center [expr {$strips - 1}]]
-set riser_start [head_center 0 bottom]
-set riser_end [head_center 4 bottom]
-foreach y [list $riser_start $riser_end] {
-    via1 [strip_center [expr {$strips - 2}]] $y
-    rect metal2 [strip_center [expr {$strips - 2}]] [expr {$y - 0.25}] $riser_x [expr {$y + 0.25}]
+# riser from row 0 up to row 4 on metal3 over the last units and the right dummies
+set last_slot [expr {$slots - 1}]
+foreach row {0 4} {
+    head_stack $row bottom $last_slot
+    lassign [head_y $row bottom] y1 y2
+    rect metal2 [expr {[strip_x [expr {2 * $last_slot + 1}]] + 0.02}] $y1 [expr {[strip_x [expr {2 * $last_slot + 2}]] + 2.83}] $y2
 }
-rect metal2 [expr {$riser_x - 0.4}] [expr {$riser_start - 0.25}] [expr {$riser_x + 0.4}] [expr {$riser_end + 0.25}]
+rect metal3 [expr {[strip_x [expr {2 * $last_slot + 1}]] + 0.02}] [lindex [head_y 0 bottom] 0] \
+    [expr {[strip_x [expr {$strips - 1}]] + 2.83}] [lindex [head_y 4 bottom] 1]
 
 # R1 down the left column and up the right one, crossing below row 0
 foreach slot $r1_slots {
@@ -152,13 +169,22 @@ foreach slot $r1_slots {
         }
     }
 }
-set crossing_y1 -1.6
-set crossing_y2 -0.9
+# The crossing is in series with R1 and metal drifts six times faster than the poly, so it is
+# 6.8 um of metal1, metal2 and metal3 stacked on via arrays (about 0.3 ohm for its 74 um).
+set crossing_y1 -7.4
+set crossing_y2 -0.6
 lassign $r1_slots left_slot right_slot
 foreach slot $r1_slots {
     rect metal1 [expr {[strip_x [expr {2 * $slot + 1}]] + 0.02}] $crossing_y1 [expr {[strip_x [expr {2 * $slot + 2}]] + 2.83}] 0.5
 }
-rect metal1 [strip_x [expr {2 * $left_slot + 1}]] $crossing_y1 [expr {[strip_x [expr {2 * $right_slot + 2}]] + 2.83}] $crossing_y2
+set crossing_x1 [expr {[strip_x [expr {2 * $left_slot + 1}]] + 0.02}]
+set crossing_x2 [expr {[strip_x [expr {2 * $right_slot + 2}]] + 2.83}]
+foreach layer {metal1 metal2 metal3} {
+    rect $layer $crossing_x1 $crossing_y1 $crossing_x2 $crossing_y2
+}
+foreach layer {via1 via2} {
+    rect $layer [expr {$crossing_x1 + 0.3}] [expr {$crossing_y1 + 0.3}] [expr {$crossing_x2 - 0.3}] [expr {$crossing_y2 - 0.3}]
+}
 
 # fillers in the middle row, tied to vss with the right dummies
 foreach side {top bottom} {
@@ -170,7 +196,7 @@ foreach side {top bottom} {
 # substrate ring
 set ring_x1 -2.6
 set ring_x2 [expr {$array_width + 2.6}]
-set ring_y1 -3.6
+set ring_y1 -9.4
 set ring_y2 [expr {$array_height + 2.2}]
 set ring_width 0.6
 rect psd $ring_x1 $ring_y1 $ring_x2 [expr {$ring_y1 + $ring_width}]
