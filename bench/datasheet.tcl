@@ -83,10 +83,10 @@ proc datasheet::histogram {values width} {
     return $result
 }
 
-# one figure from every folder NAME_sample_N under folder, as {values failed}
+# one figure from every folder tt_sample_N under folder, as {values failed}
 # a sample whose log or figure is missing is listed in failed, a garbled figure is an error
 proc datasheet::sample_figures {folder log name} {
-    set folders [glob -nocomplain -type d [file join $folder *_sample_*]]
+    set folders [glob -nocomplain -type d [file join $folder tt_sample_*]]
     if {[llength $folders] == 0} {
         error "datasheet: no sample folders in $folder (make mismatch writes them)"
     }

@@ -78,3 +78,8 @@ if {$low_side >= 0.030 && $high_side >= 0.030} {
 
 lassign [measure::flattest $temps $tap_curves 27] tap v27 flat_tc
 puts [format "flattest curve at tap %.3f, %.5f V at 27 C, %.2f ppm/C" $tap $v27 $flat_tc]
+
+# the error amplifier's offset as the loop holds it
+set leg_a27 [measure::interpolate $temps [measure::column $sweep v(xdut.leg_a)] 27]
+set leg_b27 [measure::interpolate $temps [measure::column $sweep v(xdut.leg_b)] 27]
+puts [format "loop_offset_uv = %.2f" [expr {($leg_b27 - $leg_a27) * 1e6}]]

@@ -299,24 +299,30 @@ check flattest_between_taps {
 }
 
 # post scripts on synthetic runs
-proc write_tc_run {folder offset_steps slope_of_tap} {
+# leg_b sits loop_offset above leg_a at 27 C, and the difference drifts by 1 uV/C
+proc write_tc_run {folder offset_steps slope_of_tap {loop_offset 250e-6}} {
     source [file join $::root bench trim_target.tcl]
-    set header "temp-sweep v(vref)"
-    for {set index 0} {$index < 16} {incr index} { append header " v(xdut.tap$index)" }
+    set header "temp-sweep v(vref) v(xdut.leg_a) v(xdut.leg_b)"
+    set tap_header ""
+    for {set index 0} {$index < 16} {incr index} { append tap_header " v(xdut.tap$index)" }
+    append header $tap_header
     set lines [list $header]
     set temps {}
     for {set t -40} {$t <= 125} {incr t 5} { lappend temps $t }
     foreach t $temps {
+        set leg_a [expr {0.70 - 0.002 * ($t - 27)}]
+        set leg_b [expr {$leg_a + $loop_offset + 1e-6 * ($t - 27)}]
         set row [list $t]
         set taps {}
         for {set index 0} {$index < 16} {incr index} {
             set level [expr {$trim_target + 0.00385 * ($index - 8 + 0.375 + $offset_steps)}]
             lappend taps [expr {$level * (1 + [dict get $slope_of_tap $index] * ($t - 27))}]
         }
-        lappend row [lindex $taps 8] {*}$taps
+        lappend row [lindex $taps 8] $leg_a $leg_b {*}$taps
         lappend lines [join $row]
     }
     write_file [file join $folder tc_sweep.dat] [join $lines \n]\n
+    set header "temp-sweep v(vref)$tap_header"
     for {set index 0} {$index < 16} {incr index} {
         set code [format %04b [expr {$index ^ 8}]]
         set level [expr {$trim_target + 0.00385 * ($index - 8 + 0.375 + $offset_steps)}]
@@ -388,6 +394,31 @@ check tc_post_needs_corner {
     file mkdir $folder
     write_tc_run $folder 0 [flat_slopes]
     fails { exec env -u SIGNOFF_CORNER SIGNOFF_DIR=$folder tclsh [file join $root bench tc_post.tcl] } "*SIGNOFF_CORNER*"
+}
+check tc_post_loop_offset_both_signs {
+    global root work
+    foreach offset {250e-6 -400e-6} expected {250.0 -400.0} {
+        set folder [file join $work tc_loop_offset_$expected]
+        file mkdir $folder
+        write_tc_run $folder 0 [flat_slopes] $offset
+        set output [exec env SIGNOFF_DIR=$folder SIGNOFF_CORNER=tt tclsh [file join $root bench tc_post.tcl]]
+        if {![regexp {loop_offset_uv = (\S+)} $output -> value]} { error "no loop offset: $output" }
+        near $value $expected 0.01
+    }
+}
+check tc_post_without_legs_fails {
+    global root work
+    set folder [file join $work tc_no_legs]
+    file mkdir $folder
+    write_tc_run $folder 0 [flat_slopes]
+    set path [file join $folder tc_sweep.dat]
+    set lines [split [string trimright [measure::read_text $path] \n] \n]
+    set kept {}
+    foreach line $lines {
+        lappend kept [join [lreplace [regexp -all -inline {\S+} $line] 3 3]]
+    }
+    write_file $path [join $kept \n]\n
+    fails { exec env SIGNOFF_DIR=$folder SIGNOFF_CORNER=tt tclsh [file join $root bench tc_post.tcl] } "*no column 'v(xdut.leg_b)'*"
 }
 check tc_post_missing_code_fails {
     global root work
