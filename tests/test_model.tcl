@@ -248,7 +248,10 @@ check model_bench_failed_simulation {
         SIGNOFF_HEADER=[file join $work empty_header.spice] SIGNOFF_NETLIST=[file join $root tests cases model_cells.spice] \
         SIGNOFF_DIR=[file join $work bench_failed] tclsh [file join $root bench model.tcl]} output]
     if {!$status} { error "the bench passed without models" }
-    if {![string match "*model: core_4u failed*" $output]} { error "wrong message: $output" }
+    # the first two jobs run side by side, so either may be the one that fails first
+    if {![string match "*model: core_4u failed*" $output] && ![string match "*model: transistors_0000 failed*" $output]} {
+        error "wrong message: $output"
+    }
     if {[string match "*error_mv =*" $output] || [string match "*simulators_uv =*" $output]} { error "a figure was printed: $output" }
 }
 
