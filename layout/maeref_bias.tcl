@@ -1,15 +1,9 @@
 drc off
 cellname rename (UNNAMED) maeref_bias
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] rows.tcl]
 
-# vias are painted last, over every wire
 set vias {}
-proc via1 {x y} {
-    lappend ::vias via1 $x $y
-}
-proc via2 {x y} {
-    lappend ::vias via2 $x $y
-}
 proc paint_vias {} {
     foreach {kind x y} $::vias {
         switch $kind {
@@ -27,25 +21,9 @@ proc paint_vias {} {
     }
 }
 
-# m2 runs across, m3 runs up and down
-proc track {y args} {
-    set xs [lsort -real $args]
-    rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.2}]
-}
-
+# m3 runs up and down
 proc spine {x y1 y2} {
     rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]
-}
-
-# m1 from a diffusion column, or from a gate contact, to a via at y
-proc drop {x from to} {
-    rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $to
-    via1 $x $to
-}
-
-proc lift {x from to} {
-    rect m1 [expr {$x - 0.15}] $from [expr {$x + 0.15}] $to
-    via1 $x $to
 }
 
 # tap ring 0.6 wide outside the given inner edges, n for an n-well tie and p for a substrate tie
@@ -66,59 +44,16 @@ proc ring {kind x1 y1 x2 y2} {
     tap_rect $kind $x2 [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]
 }
 
-# one generated cell per device shape
-proc device {type args} {
-    global devices
-    set key [list $type {*}$args]
-    if {![info exists devices($key)]} {
-        set before [cellname list children maeref_bias]
-        box 0 0 0 0
-        magic::gencell sky130::$type scratch {*}$args
-        foreach child [cellname list children maeref_bias] {
-            if {$child ni $before} {
-                set devices($key) $child
-            }
-        }
-        select cell scratch
-        delete
-    }
-    return $devices($key)
-}
-
-proc place {def name x y} {
-    box 0 0 0 0
-    getcell $def child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
-
 # a MOS placed by its centre x and the bottom of its diffusion, gate contacts on top
 # The generator centres the device 0.18 (pfet) or 0.155 (nfet) above the diffusion's centre
 # when the lower contact is left out, and its gate contact 0.32 or 0.275 above the diffusion.
 proc mos {name polarity x bottom w l {nf 1}} {
-    set def [device sky130_fd_pr__${polarity}fet_g5v0d10v5 w $w l $l nf $nf guard 0 topc 1 botc 0]
+    set def [generate sky130_fd_pr__${polarity}fet_g5v0d10v5 w $w l $l nf $nf guard 0 topc 1 botc 0]
     set shift [expr {$polarity eq "p" ? 0.18 : 0.155}]
     set contact [expr {$polarity eq "p" ? 0.32 : 0.275}]
     place $def $name $x [expr {$bottom + $w / 2.0 + $shift}]
     set ::mos($name) [dict create x $x nf $nf l $l pitch [expr {$l + 0.29}] \
         bottom $bottom top [expr {$bottom + $w}] contact $contact]
-}
-
-proc column {name k} {
-    set m $::mos($name)
-    expr {[dict get $m x] + ($k - [dict get $m nf] / 2.0) * [dict get $m pitch]}
-}
-
-proc finger {name k} {
-    set m $::mos($name)
-    expr {[dict get $m x] + ($k + 0.5 - [dict get $m nf] / 2.0) * [dict get $m pitch]}
-}
-
-proc bottom {name} {
-    dict get $::mos($name) bottom
-}
-
-proc top {name} {
-    dict get $::mos($name) top
 }
 
 proc gate_y {name} {
@@ -200,7 +135,7 @@ tap_rect p $left $tap_bottom $right $tap_top
 # resistor array, one row of 26 strips
 # dummy, eleven vxref units, the degen pair, eleven vxref units, dummy
 # The degen pair sits in the middle, over the diode, so both resistors share one centroid.
-set strip_def [device sky130_fd_pr__res_high_po_0p69 l 94 guard 0]
+set strip_def [generate sky130_fd_pr__res_high_po_0p69 l 94 guard 0]
 set strip_pitch 1.17
 set strip_count 26
 set strip_y 73.98

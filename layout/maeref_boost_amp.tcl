@@ -2,22 +2,6 @@ drc off
 cellname rename (UNNAMED) maeref_boost_amp
 source [file join [file dirname [info script]] common.tcl]
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-proc via1 {x y} {
-    square m1 $x $y 0.16
-    square m2 $x $y 0.16
-    square via1 $x $y 0.13
-}
-
-proc via2 {x y} {
-    square m2 $x $y 0.19
-    square m3 $x $y 0.19
-    square via2 $x $y 0.14
-}
-
 proc via3 {x y} {
     square m3 $x $y 0.2
     square m4 $x $y 0.2
@@ -51,30 +35,8 @@ proc ring {kind x1 y1 x2 y2} {
 }
 
 # devices
-# The generator places a cell by its bounding box, so each size is drawn once, removed,
-# and its cell placed by the device origin, which sits 0.155 (nmos) or 0.18 (pmos) above the
-# gate centre. Gate contacts are on top only.
-set generated {}
-
-proc generate {generator args} {
-    global generated
-    set key [list $generator {*}$args]
-    if {[dict exists $generated $key]} {
-        return [dict get $generated $key]
-    }
-    set before [cellname list children maeref_boost_amp]
-    box 0 0 0 0
-    magic::gencell sky130::$generator scratch {*}$args
-    foreach child [cellname list children maeref_boost_amp] {
-        if {$child ni $before} {
-            set def $child
-        }
-    }
-    select cell scratch
-    delete
-    dict set generated $key $def
-    return $def
-}
+# The device origin sits 0.155 (nmos) or 0.18 (pmos) above the gate centre. Gate contacts
+# are on top only.
 
 proc mos {name kind w l nf x bottom} {
     global dev

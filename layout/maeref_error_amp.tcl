@@ -2,15 +2,9 @@
 drc off
 cellname rename (UNNAMED) maeref_error_amp
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] rows.tcl]
 
-# vias are painted last, over every wire
 set vias {}
-proc via1 {x y} {
-    lappend ::vias via1 $x $y
-}
-proc via2 {x y} {
-    lappend ::vias via2 $x $y
-}
 proc via3 {x y} {
     lappend ::vias via3 $x $y
 }
@@ -34,12 +28,6 @@ proc paint_vias {} {
     }
 }
 
-# horizontal m2 track through the given x points
-proc track {y args} {
-    set xs [lsort -real $args]
-    rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.2}]
-}
-
 # vertical m3 riser through the given y points, with a via2 at each
 proc riser {x args} {
     set ys [lsort -real $args]
@@ -49,90 +37,16 @@ proc riser {x args} {
     }
 }
 
-# m1 from a diffusion column to a track
-proc drop {x from to} {
-    rect m1 [expr {$x - 0.115}] $from [expr {$x + 0.115}] $to
-    via1 $x $to
-}
-
-# m1 from a gate contact to a track
-proc lift {x from to} {
-    rect m1 [expr {$x - 0.15}] $from [expr {$x + 0.15}] $to
-    via1 $x $to
-}
-
-# tap ring 0.6 wide, n for an n-well tie and p for a substrate tie
-proc ring {kind x1 y1 x2 y2} {
-    set tap [expr {$kind eq "n" ? "mvnsd" : "mvpsd"}]
-    set contact [expr {$kind eq "n" ? "mvnsc" : "mvpsc"}]
-    set sides [list \
-        $x1 $y1 $x2 [expr {$y1 + 0.6}] \
-        $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + 0.6}] $y2 \
-        [expr {$x2 - 0.6}] $y1 $x2 $y2]
-    foreach {a b c d} $sides {
-        foreach layer [list $tap li m1] {
-            rect $layer $a $b $c $d
-        }
-        foreach layer [list $contact viali] {
-            rect $layer [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
-        }
-    }
-}
-
-# one generated cell per device shape
-proc device {type args} {
-    global devices
-    set key [list $type {*}$args]
-    if {![info exists devices($key)]} {
-        set before [cellname list children maeref_error_amp]
-        box 0 0 0 0
-        magic::gencell sky130::$type scratch {*}$args
-        foreach child [cellname list children maeref_error_amp] {
-            if {$child ni $before} {
-                set devices($key) $child
-            }
-        }
-        select cell scratch
-        delete
-    }
-    return $devices($key)
-}
-
-proc place {def name x y} {
-    box 0 0 0 0
-    getcell $def child 0 0 parent [grid $x]um [grid $y]um
-    identify $name
-}
-
 # a MOS placed by its centre x and the bottom of its diffusion
 # Columns sit l + 0.29 apart. The generator centres the gate contact 0.32 past a pfet's diffusion
 # and 0.275 past an nfet's, and shifts the device down when the lower contact is left out.
 proc mos {name polarity x bottom w l {nf 1} {both 0}} {
-    set def [device sky130_fd_pr__${polarity}fet_g5v0d10v5 w $w l $l nf $nf guard 0 topc 1 botc $both]
+    set def [generate sky130_fd_pr__${polarity}fet_g5v0d10v5 w $w l $l nf $nf guard 0 topc 1 botc $both]
     set contact [expr {$polarity eq "p" ? 0.32 : 0.275}]
     set shift [expr {$both ? 0.0 : ($polarity eq "p" ? 0.18 : 0.155)}]
     place $def $name $x [expr {$bottom + $w / 2.0 + $shift}]
     set ::mos($name) [dict create x $x nf $nf l $l pitch [expr {$l + 0.29}] \
         bottom $bottom top [expr {$bottom + $w}] contact $contact]
-}
-
-proc column {name k} {
-    set m $::mos($name)
-    expr {[dict get $m x] + ($k - [dict get $m nf] / 2.0) * [dict get $m pitch]}
-}
-
-proc finger {name k} {
-    set m $::mos($name)
-    expr {[dict get $m x] + ($k + 0.5 - [dict get $m nf] / 2.0) * [dict get $m pitch]}
-}
-
-proc bottom {name} {
-    dict get $::mos($name) bottom
-}
-
-proc top {name} {
-    dict get $::mos($name) top
 }
 
 # centre of the upper or lower gate contact strip, whose m1 is 0.23 high
@@ -183,7 +97,7 @@ set strip_pitch 1.89
 set strip_x0 2.305
 set strip_y 129.05
 set pad_offset 121.0
-set strip_def [device sky130_fd_pr__res_high_po_1p41 l 240 guard 0]
+set strip_def [generate sky130_fd_pr__res_high_po_1p41 l 240 guard 0]
 set strip_count [llength $strip_roles]
 for {set i 0} {$i < $strip_count} {incr i} {
     set strip_x($i) [expr {$strip_x0 + $i * $strip_pitch}]
@@ -415,9 +329,9 @@ riser $riser_fold_n $head_y(n) $cascode_y(fold_n) $fold_y(lower,n) $fold_y(upper
 # miller capacitor and zero resistor
 set cap_x [east 56.2]
 set cap_y 40.7
-place [device sky130_fd_pr__cap_mim_m3_1 w 79 l 79 wmax 0 lmax 0] miller $cap_x $cap_y
+place [generate sky130_fd_pr__cap_mim_m3_1 w 79 l 79 wmax 0 lmax 0] miller $cap_x $cap_y
 set zero_x [east 8.1]
-place [device sky130_fd_pr__res_high_po_0p69 l 60 guard 0] zero $zero_x $cap_y
+place [generate sky130_fd_pr__res_high_po_0p69 l 60 guard 0] zero $zero_x $cap_y
 set zero_top [expr {$cap_y + 31.0}]
 set zero_bottom [expr {$cap_y - 31.0}]
 set comp_x [east 11.6]

@@ -2,15 +2,9 @@
 drc off
 cellname rename (UNNAMED) maeref_startup
 source [file join [file dirname [info script]] common.tcl]
+source [file join [file dirname [info script]] rows.tcl]
 
-# vias are painted last, over every wire
 set vias {}
-proc via1 {x y} {
-    lappend ::vias via1 $x $y
-}
-proc via2 {x y} {
-    lappend ::vias via2 $x $y
-}
 proc paint_vias {} {
     foreach {kind x y} $::vias {
         if {$kind eq "via1"} {
@@ -29,12 +23,6 @@ proc stack {x y} {
     via2 $x $y
 }
 
-# horizontal m2 track through the given x points
-proc track {y args} {
-    set xs [lsort -real $args]
-    rect m2 [expr {[lindex $xs 0] - 0.16}] [expr {$y - 0.2}] [expr {[lindex $xs end] + 0.16}] [expr {$y + 0.2}]
-}
-
 # vertical m3 from y1 to y2
 proc riser {x y1 y2} {
     rect m3 [expr {$x - 0.2}] [expr {min($y1, $y2) - 0.2}] [expr {$x + 0.2}] [expr {max($y1, $y2) + 0.2}]
@@ -51,48 +39,10 @@ proc lift {x from to} {
     via1 $x $to
 }
 
-# tap ring 0.6 wide, n for an n-well tie and p for a substrate tie
-proc ring {kind x1 y1 x2 y2} {
-    set tap [expr {$kind eq "n" ? "mvnsd" : "mvpsd"}]
-    set contact [expr {$kind eq "n" ? "mvnsc" : "mvpsc"}]
-    set sides [list \
-        $x1 $y1 $x2 [expr {$y1 + 0.6}] \
-        $x1 [expr {$y2 - 0.6}] $x2 $y2 \
-        $x1 $y1 [expr {$x1 + 0.6}] $y2 \
-        [expr {$x2 - 0.6}] $y1 $x2 $y2]
-    foreach {a b c d} $sides {
-        foreach layer [list $tap li m1] {
-            rect $layer $a $b $c $d
-        }
-        foreach layer [list $contact viali] {
-            rect $layer [expr {$a + 0.215}] [expr {$b + 0.215}] [expr {$c - 0.215}] [expr {$d - 0.215}]
-        }
-    }
-}
-
-# one generated cell per device shape, placed by the device centre
-proc device {type args} {
-    global devices
-    set key [list $type {*}$args]
-    if {![info exists devices($key)]} {
-        set before [cellname list children maeref_startup]
-        box 0 0 0 0
-        magic::gencell sky130::$type scratch {*}$args
-        foreach child [cellname list children maeref_startup] {
-            if {$child ni $before} {
-                set devices($key) $child
-            }
-        }
-        select cell scratch
-        delete
-    }
-    return $devices($key)
-}
-
 # a MOS placed by its centre x and the bottom of its diffusion, gate contacts on top
 # The generator centres the gate contact 0.32 above a pfet's diffusion and 0.275 above an nfet's.
 proc mos {name polarity x bottom w l {nf 1}} {
-    set def [device sky130_fd_pr__${polarity}fet_g5v0d10v5 w $w l $l nf $nf guard 0 topc 1 botc 0]
+    set def [generate sky130_fd_pr__${polarity}fet_g5v0d10v5 w $w l $l nf $nf guard 0 topc 1 botc 0]
     set shift [expr {$polarity eq "p" ? 0.18 : 0.155}]
     box 0 0 0 0
     getcell $def child 0 0 parent [grid $x]um [grid [expr {$bottom + $w / 2.0 + $shift}]]um
@@ -100,20 +50,6 @@ proc mos {name polarity x bottom w l {nf 1}} {
     set contact [expr {$polarity eq "p" ? 0.32 : 0.275}]
     set ::mos($name) [dict create x $x nf $nf l $l pitch [expr {$l + 0.29}] \
         bottom $bottom top [expr {$bottom + $w}] gate [expr {$bottom + $w + $contact}]]
-}
-
-proc column {name k} {
-    set m $::mos($name)
-    expr {[dict get $m x] + ($k - [dict get $m nf] / 2.0) * [dict get $m pitch]}
-}
-
-proc finger {name k} {
-    set m $::mos($name)
-    expr {[dict get $m x] + ($k + 0.5 - [dict get $m nf] / 2.0) * [dict get $m pitch]}
-}
-
-proc bottom {name} {
-    dict get $::mos($name) bottom
 }
 
 proc middle {name} {

@@ -2,10 +2,6 @@ drc off
 cellname rename (UNNAMED) maeref_trim_mux
 source [file join [file dirname [info script]] common.tcl]
 
-proc square {layer x y half} {
-    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
 proc via1 {x y} {
     square via1 $x $y 0.16
 }
@@ -16,23 +12,6 @@ proc via2 {x y} {
     square via2 $x $y 0.16
 }
 
-proc hline {layer y x1 x2 {half 0.15}} {
-    rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]
-}
-
-proc vline {layer x y1 y2 {half 0.15}} {
-    rect $layer [expr {$x - $half}] [expr {min($y1, $y2) - $half}] [expr {$x + $half}] [expr {max($y1, $y2) + $half}]
-}
-
-proc tap_strip {kind x1 y1 x2 y2} {
-    foreach layer [list mv${kind}sd li m1] {
-        rect $layer $x1 $y1 $x2 $y2
-    }
-    foreach layer [list mv${kind}sc viali] {
-        rect $layer [expr {$x1 + 0.215}] [expr {$y1 + 0.215}] [expr {$x2 - 0.215}] [expr {$y2 - 0.215}]
-    }
-}
-
 proc ring {kind x1 y1 x2 y2} {
     tap_strip $kind $x1 $y1 $x2 [expr {$y1 + 0.6}]
     tap_strip $kind $x1 [expr {$y2 - 0.6}] $x2 $y2
@@ -40,26 +19,9 @@ proc ring {kind x1 y1 x2 y2} {
     tap_strip $kind [expr {$x2 - 0.6}] $y1 $x2 $y2
 }
 
-# one generated cell per shape, placed by the device centre
+# a device placed by its diffusion's bottom edge, gate contacts on top or at the bottom
 # The device origin sits 0.155 (nfet) or 0.18 (pfet) above the diffusion centre with the gate contact
 # on top, and 0.155 below it with the contact at the bottom.
-proc generate {type args} {
-    global generated
-    set key [list $type {*}$args]
-    if {![info exists generated($key)]} {
-        set before [cellname list children maeref_trim_mux]
-        box 0 0 0 0
-        magic::gencell sky130::$type scratch {*}$args
-        foreach child [cellname list children maeref_trim_mux] {
-            if {$child ni $before} {
-                set generated($key) $child
-            }
-        }
-        select cell scratch
-        delete
-    }
-    return $generated($key)
-}
 
 proc mos {name polarity x bottom w nf contact} {
     global dev
