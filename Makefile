@@ -4,15 +4,16 @@ CONFIG := signoff/maeref.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FOOT_UNITS ?= 122
 FOOT_EIGHTHS ?= 7
-LEAVES := maeref_pnp_array maeref_resistors maeref_mirror maeref_boost_amp maeref_error_amp
+LEAVES := maeref_pnp_array maeref_resistors maeref_mirror maeref_boost_amp maeref_error_amp \
+    maeref_bias maeref_startup maeref_trim_mux maeref_level_shifter maeref_vccd_detect
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical test unit signoff pending resistors layout crossings mismatch compare-mirror layout-png datasheet flow model-records clean
+.PHONY: all typical test unit signoff pending resistors layout crossings mismatch mismatch-share compare-mirror layout-png datasheet flow model-records clean
 
 all: typical
 
-# whole circuit at the typical corner: VREF, supply current and TC after trim
-typical:
+# whole circuit at the typical corner, with the drawn leaves built first: VREF, supply current and TC after trim
+typical: layout
 	@mkdir -p build
 	$(SIGNOFF) sim $(CONFIG) vref --corner tt --samples 0 > build/typical_vref.log 2>&1 || (cat build/typical_vref.log; exit 1)
 	$(SIGNOFF) sim $(CONFIG) idd --corner tt > build/typical_idd.log 2>&1 || (cat build/typical_idd.log; exit 1)
@@ -65,14 +66,22 @@ crossings:
 	grep -h -E '^[a-z_]+ [a-z_]+( [a-z]+=[^:]+)?:' build/crossings/*.log; \
 	exit $$status
 
-# runs outside CI: 300 samples of the vref bench and 30 of the tc bench at tt, recorded in doc/mismatch_records.rst
-# with every sample that failed
-mismatch:
+# runs outside CI: 300 samples of the vref bench at tt and 30 of the tc bench at tt, ss_cold and ff_hot,
+# recorded in doc/mismatch_records.rst with every sample that failed
+MISMATCH_JOBS ?= 3
+mismatch: layout
 	@mkdir -p build
-	-$(SIGNOFF) sim bench/mismatch.toml vref --corner tt --samples 300 > build/mismatch_vref.log 2>&1
-	-$(SIGNOFF) sim bench/mismatch.toml tc --corner tt --samples 30 > build/mismatch_tc.log 2>&1
+	-$(SIGNOFF) sim bench/mismatch.toml vref --corner tt --samples 300 -j $(MISMATCH_JOBS) > build/mismatch_vref.log 2>&1
+	-$(SIGNOFF) sim bench/mismatch.toml tc --corner tt,ss_cold,ff_hot --samples 30 -j $(MISMATCH_JOBS) > build/mismatch_tc.log 2>&1
 	tclsh bench/mismatch_records.tcl build/signoff/mismatch.sim.vref/spec/vref build/signoff/mismatch.sim.tc/spec/tc \
 	    "make mismatch" > doc/mismatch_records.rst
+
+# runs outside CI: 30 samples of the tc bench at tt on the schematics, as built and with each block's mismatch
+# switched off in a copy, recorded in doc/mismatch_share.rst
+mismatch-share:
+	tclsh bench/mismatch_share.tcl run build/mismatch_share 30 $(MISMATCH_JOBS)
+	tclsh bench/mismatch_share.tcl records build/mismatch_share "make mismatch-share" > build/mismatch_share.rst
+	mv build/mismatch_share.rst doc/mismatch_share.rst
 
 # runs outside CI: the boosted mirror against a plain cascode and a simple mirror, in patched copies
 compare-mirror:
