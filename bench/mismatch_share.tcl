@@ -174,7 +174,7 @@ proc records {out command_text} {
     }
     set seed_rows {}
     foreach seed $seeds value $flat_all offset $offsets {
-        lappend seed_rows [list $seed [format %.3f [expr {$offset * 1e3}]] [format %.5f [expr {$value / 1e3}]]]
+        lappend seed_rows [list $seed [format %.1f [expr {$offset * 1e3}]] [format %.5f [expr {$value / 1e3}]]]
     }
     puts "Each sample as built:"
     puts ""
