@@ -122,7 +122,7 @@ Trimmed TC under mismatch
 
 In the 30 samples of ``make mismatch`` (run of 2026-12-25, tt, leaves extracted) the TC after trim runs from 19.56 to 41.46 ppm/C, mean 27.73 and sigma 5.89, while each sample's own flattest curve stays at 18.9 to 21.2 ppm/C. The curvature is therefore not what spreads. The tc bench prints, for every sample, the voltage at 27 C of its flattest curve. These voltages lie 6.2 mV (sigma) about VT27, and the TC after trim exceeds the sample's flattest figure by about 1.55 ppm/C for each millivolt of that distance (correlation 0.96 over the 30 samples, 1.6 ppm/C left over, which is the trim step's rounding). The worst sample's flattest curve sits 13.4 mV above VT27.
 
-A trim at one temperature cancels only errors proportional to absolute temperature. The ratio of the mirror's legs, the area of the pnp units and the ratio of the resistors each scale VT ln 8 or add a term in VT, so the trim that restores VREF at 27 C also restores the slope. An offset of the error amplifier adds a term that is constant in temperature, about 10.7 times the offset, so the trim puts VREF back at 27 C with the slope of a different curve. The untrimmed VREF and the flattest voltage of a sample are correlated (0.85), and the flattest voltages spread more (6.2 mV) than the untrimmed ones (5.0 mV): the parts proportional to temperature partly cancel the constant part at 27 C, and the trim takes them out. The error amplifier's own offset sigma of 0.45 mV, measured before the layout, gives 4.8 mV of constant term, most of the 6.2 mV. This split is an estimate from the circuit's equation and was not measured by switching mismatch off block by block.
+A trim at one temperature cancels only errors proportional to absolute temperature. The ratio of the mirror's legs, the area of the pnp units and the ratio of the resistors each scale VT ln 8 or add a term in VT, so the trim that restores VREF at 27 C also restores the slope. An offset of the error amplifier adds a term that is constant in temperature, about 10.7 times the offset, so the trim puts VREF back at 27 C with the slope of a different curve. The untrimmed VREF and the flattest voltage of a sample are correlated (0.85), and the flattest voltages spread more (6.2 mV) than the untrimmed ones (5.0 mV): the parts proportional to temperature partly cancel the constant part at 27 C, and the trim takes them out. The error amplifier's own offset sigma of 0.45 mV, measured before the layout, gives 4.8 mV of constant term, most of the 6.2 mV. The split by block was later measured by switching mismatch off block by block ("Each block's share of the trimmed TC's spread" below).
 
 The spread would narrow with:
 
@@ -226,3 +226,182 @@ Trim codes read as octal numbers
 --------------------------------
 
 The first mismatch records printed the chosen code 0011 as 9, because a Tcl expression reads a string with a leading zero as an octal number. The records' tests, which give each typed-in sample its own code, caught it, and the script now keeps codes as strings.
+
+Leg-current paths
+-----------------
+
+Extraction gives capacitance only, so no simulation sees the resistance of a wire that carries a leg current between the error amplifier's sense points. R1's crossing between its two columns in the resistor array was metal1 0.7 um wide and 73.8 um long, 105 squares or 13.1 ohm in series with R1's 10.7 kohm. By hand that lowers VREF by 0.62 mV at 27 C, and because the metal's temperature coefficient (about 3.2e-3 per kelvin) is six times the poly's (0.51e-3), the error grows from 0.39 mV at -40 C to 1.03 mV at 125 C, which the trim at 27 C does not remove. The crossing is now metal1, metal2 and metal3 stacked, 6.8 um wide, on via arrays under the array's lowest row (the substrate ring moved down to make room), about 0.32 ohm.
+
+Working through every other path for the table below found three more that were far above the 0.68 ohm that keeps a drop under 5 uV at 7.4 uA:
+
+- The kit's pnp cell returns its base and collector on li rings only (12.8 ohm a square). The collector currents flow through the merged rings of the array to the vss frame, and a network solve of the rings put Q1's base 144 uV above the mean of the Q2 units' at ff_hot, an error in delta VBE that reaches VREF about nine and a half times. Every collector ring now has metal1 over a row of contacts, which brings the difference to 2.1 uV.
+- The string's bridges over the two R1 units of each row were 0.5 um metal2 with a single via1 at each end, 11.5 ohm each, and its riser from row 0 to row 4 was 0.8 um metal2 with single vias, 21 ohm. The bridges are now metal2 and metal3 the height of the heads on via arrays, and the riser 9.5 um of metal3 over the last units and the right dummies.
+- The pnp array's emitters were wired through 1 um via arrays and 1.2 um metal, 1.7 ohm to Q1. The via arrays and the metal are now 2.6 um and 3.0 um wide.
+
+The table gives each path at ff_hot (leg current 7.4 uA, collector current 7.0 uA) from the sheet and contact resistances of the kit's Magic extraction rules: metal1 and metal2 0.125, metal3 0.047 and li 12.8 ohm a square, via1 4.5, via2 3.41 and mcon 9.3 ohm a cut. Squares are counted between the centres of the contacts that the current passes. These are hand calculations, not simulations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - leaf and path
+     - drawn as
+     - squares
+     - ohm
+     - drop (uV)
+   * - resistors: R1's pin stub at r1_top, and the same at r1_bottom
+     - metal1 4.2 um wide, 4.0 um
+     - 0.97
+     - 0.12
+     - 0.9
+   * - resistors: R1's jumper between rows, 12 in all
+     - metal1 6.1 um wide, 2.7 um between head centres
+     - 0.44
+     - 0.055
+     - 0.41
+   * - resistors: R1's crossing between its columns
+     - metal1, metal2 and metal3 stacked, 6.8 um wide, 80 um between column centres
+     - 11.8
+     - 0.32
+     - 2.4
+   * - resistors: R1 in all
+     -
+     -
+     - 1.22
+     - 9.0
+   * - resistors: string head tie between neighbouring units, 113 below tap 8
+     - metal1 head pad 2.0 um high, units 6.7 um apart
+     - 2.4
+     - 0.31
+     - 2.3
+   * - resistors: string bridge over an R1 unit, 11 below tap 8
+     - metal2 and metal3, 2.0 um high, 13.3 um, via arrays of 68 via1 and 42 via2 cuts at each end
+     - 6.5
+     - 0.43
+     - 3.2
+   * - resistors: string jumper between rows, 5 below tap 8
+     - metal1 6.1 um wide, 2.7 um
+     - 0.44
+     - 0.055
+     - 0.41
+   * - resistors: string riser from row 0 to row 4
+     - metal3 9.5 um wide, 67.5 um, via arrays at both ends
+     - 7.1
+     - 0.62
+     - 4.6
+   * - resistors: string below tap 8 in all
+     -
+     -
+     - 40.9
+     - 303
+   * - pnp array: e1, pin to Q1's emitter
+     - metal3 3.0 um wide, 20 um, 36 via2 and 64 via1 cuts
+     - 6.7
+     - 0.47
+     - 3.5
+   * - pnp array: e2, pin to the eight Q2 units, mean
+     - metal2 ring 3.0 um wide, 64 via1 cuts on each unit
+     -
+     - 0.45
+     - 3.4
+   * - pnp array: e3, pin to Q3's emitter
+     - metal2 3.0 um wide, 4.6 um, 64 via1 cuts
+     - 1.5
+     - 0.26
+     - 1.9
+   * - pnp array: base and collector, Q1 against the mean of the Q2 units
+     - metal1 over the collector rings, 1.0 um between units, with 60 mcon cuts a unit
+     -
+     - 0.30
+     - 2.1
+   * - pnp array: base and collector, Q3 against the vss pin
+     - the same rings and the 0.5 um metal1 frame, 21 uA of collector current to the pin's corner
+     -
+     -
+     - 36
+   * - mirror: vdda ring to the source columns
+     - metal1 0.6 um wide, 318 um along the row
+     - 530
+     - 66
+     - up to 700
+   * - mirror: source column stub
+     - metal1 0.23 um wide, 1.0 um
+     - 4.3
+     - 0.54
+     - 2.0
+
+Every single path is under 0.68 ohm except four, and none of those four does harm:
+
+- R1 in all and the string in all are sums. A metal resistance in series with R1 or R_below changes the ratio R_below/R1, which scales the PTAT part of VREF. The trim at 27 C takes out the scale, so what is left is the metal's temperature coefficient against the poly's. The string's 40.9 ohm is 4.1e-4 of its 100.5 kohm, and the loop's net metal (R1's 1.22 ohm and e2's 0.45 ohm, less e1's 0.47 ohm and the 0.30 ohm of base difference, which act on the other side) is 0.80 ohm, 7.4e-5 of R1. The ratio then moves by 3.3e-4, which raises VREF by about 0.17 mV at 27 C before the trim, and tilts it by about 0.46 uV/K (0.37 ppm/C) after it. Before the changes above, the same sum gave a ratio error of about 2.4e-3.
+- Q3's base sits 36 uV above the vss pin and adds to VREF directly. The drop follows the leg current, which is PTAT, so the trim removes it except for the metal's temperature coefficient, about 19 uV over the whole range (0.1 ppm/C).
+- The mirror's vdda ring drops up to about 0.7 mV between the ends of the row, but the fingers of every leg stand at mirrored places (a b c c b a). VREF moves with 0.48 eA + eC - 1.48 eB, whose weights add to zero, so a drop common to the legs or linear along the row cancels. What is left is the drop's curvature (lambda r / 2 = 7.3e-9 V/um2) times the legs' weighted mean squared distance from the centre (0.48 x 10702 + 824 - 1.48 x 4121 = -138 um2), 1.0 uV between the legs' sources, which with gm/Id of about 6 /V is about 3.5 uV at VREF.
+
+The error amplifier, the boost amplifiers and the bias generator carry no leg current. The start-up's leg clears are off while the reference runs. The wiring between the leaves (leg_a and leg_b from the mirror to the core, the sense wires, the string foot to Q3 and the core's vss return) is drawn with the macro.
+
+The other five leaves
+---------------------
+
+The bias generator, the start-up, the trim mux, the level shifter and the vccd detector were drawn the same way as the first five. These problems were met:
+
+- Deleting the estimated wiring capacitors moved the start-up at the 10 us ramp from 18.8 to 16.9 us at tt, mostly the 30 fF each that the bias generator's estimate put on vbp and vbn. The extracted bias generator gives the same 16.89 us as its schematic without them.
+- The kit's g5v0d10v5 generator ends a diffusion column's metal1 0.05 um from the gate contact's metal1, so a column can only be carried out on the side away from its gate contact. The trim mux's clamp and inverter have their gate contacts at the bottom, and the small leaves carry columns out on metal2 or sideways past the diffusion's end.
+- Stacking the start-up's 0.42/20 kick reference rows 1.23 um apart, to make their thick-oxide markers overlap, left 0.195 um between the poly of neighbouring rows (poly.2 asks for 0.21). Magic grows the thick-oxide marker over the whole n-well once the well holds a tap ring, so the markers merge anyway, and the rows are 1.25 um apart.
+- The vccd detector's 0.42 um PMOS loads draw their thick-oxide marker about 0.6 um past the diffusion's ends, beyond the drawn well, and KLayout flagged the gaps between stacked rows (hvi.2a). The well now reaches 0.61 um past the loads.
+- In the level shifter the input inverter's PMOS sits on vccd in a well of its own, which must keep 2.0 um from the vdda well, measured from the well that the generator draws 0.5 um past the diffusion on its gate-contact side. An NMOS diffusion must keep 0.37 um from a p-tap (diff/tap.15b) and a PMOS diffusion 0.76 um.
+- The first trim mux passed DRC and LVS, but its select, enable and vdda lines and its vref track ended 0.15 to 0.2 um outside the ring, which grew the cell's outline. They now end on the ring's edge, so the outline is the ring's.
+- Magic extracts the bias generator's shorted dummy with the whole vss diffusion as its source area. LVS drops it, since all its terminals are on vss.
+
+Five level shifters placed 7.6 um apart and flattened were clean in KLayout and Magic, which checks the rails' abutment before the macro is drawn.
+
+Start-up fault on the drawn start-up
+------------------------------------
+
+Once the start-up is drawn, every simulation uses its extracted layout, so the planted fault startup_kick_polarity, which patched only the schematic, changed nothing that was simulated. The patch now makes the same slip in the schematic and in layout/maeref_startup.tcl, where the kick chain's gate spine joins the en track in place of the en_b track through its one via2. With the patch applied in a copy, ``signoff run signoff/maeref_startup.toml --only drc,lvs,pex`` passed DRC and matched in LVS (2026-12-25), and the startup bench at tt printed no settle_us because VREF stayed at 0.049 V. With the schematic restored alone in that copy, LVS failed with six extra gates on en, as a slip in one view should.
+
+The README's first command on a fresh clone
+-------------------------------------------
+
+``make`` on a fresh clone stopped with "there is no file build/layout/maeref_error_amp.gds": its default target simulated the drawn leaves before anything had built them. The target now depends on ``make layout``, and .ci/run runs ``make`` on its clean checkout before ``make test``.
+
+Model bench test failing by chance
+----------------------------------
+
+The test that runs the model bench without models expected the core run to be the one named in the failure. The bench runs two simulations side by side, and with the machine loaded the whole-circuit run failed first. Either name is now accepted, and the test still requires that the bench fails and prints no figure.
+
+Each block's share of the trimmed TC's spread
+---------------------------------------------
+
+``make mismatch`` now runs the tc bench with 30 fixed-seed samples at tt, ss_cold and ff_hot with all ten leaves extracted (run of 2026-12-25, "Mismatch records"). The TC after trim has a mean of 27.62, 28.20 and 27.60 ppm/C and a sigma of 7.21, 6.55 and 6.36 ppm/C, so mean plus 3 sigma is 49.3, 47.9 and 46.7 ppm/C. One sample, seed 7, exceeds 50 ppm/C: 51.49 at tt and 52.89 at ss_cold (40.92 at ff_hot). Its loop offset is +0.80 mV, 2.1 sigma from the mean, and its flattest curve lies 16.2 mV above VT27. Extraction reorders the devices, so these 30 samples are other draws than the 30 of the earlier run with five leaves drawn, whose worst was 41.46 ppm/C. The flattest-curve voltage spreads by the same 6.0 to 6.3 mV (sigma) at every corner, and the loop offset by 452 to 480 uV.
+
+Each block's share was measured with ``make mismatch-share`` (bench/mismatch_share.tcl, run of 2026-12-25, "Mismatch share records"). The tc bench runs at tt on the schematics in copies of the project in which one block's kit devices carry mult=1e12. The kit's models use mult only to divide their mismatch draws, so that block applies none of its draws while every other device keeps the draw of the same seed, and the difference of each pair of samples is that block's own part. A copy with every device so marked gave the nominal figures for both samples that were run. With every block mismatched the flattest-curve voltage has a sigma of 5.29 mV.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - sigma at VREF (mV)
+     - share of the variance (%)
+   * - error amplifier
+     - 4.49
+     - 72.0
+   * - pnp array
+     - 2.05
+     - 15.0
+   * - mirror
+     - 1.91
+     - 13.0
+   * - bias generator
+     - 0.20
+     - 0.1
+   * - boost amplifiers
+     - 0.15
+     - 0.1
+   * - resistor array
+     - 0.06
+     - 0.0
+   * - start-up, trim mux, level shifters and vccd detector
+     - 0.03
+     - 0.0
+
+The shares add to 100.2%, so the parts add linearly. The loop offset, V(leg_b) - V(leg_a) at 27 C, has a sigma of 451 uV in these samples, and the flattest-curve voltage follows it with a slope of 9.55 and a correlation of 0.815. The error amplifier's part (4.49 mV) is its offset times that slope. What the offset does not explain (3.07 mV) is the pnp array and the mirror together.
+
+No plain slip was found. The kit's models draw mismatch for each device with no regard to its place, so these runs can point at a size and not at a placement, and every size is the plan's. The mirror's 1.9 mV is the 1.8 mV of the plan's budget for its 1600 um2 a leg. The pnp array's 2.0 mV is three times the plan's 0.7 mV, which counted only the units' saturation current. A saturation-current ratio is proportional to absolute temperature in delta VBE and is trimmed out, so the part that stays is another parameter of the kit's pnp mismatch (its current gain is the other one that the model draws); which one was not measured. No circuit was changed. The spread is set three quarters by the error amplifier's offset, and its fix comes with a review of its own.
