@@ -39,7 +39,7 @@ flow:
 # each leaf's script draws it in build/layout and writes LEAF.gds there
 layout: $(LEAVES:%=build/layout/%.gds)
 
-build/layout/%.gds: layout/%.tcl $(wildcard layout/common.tcl)
+build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rows.tcl layout/fingers.tcl
 	@mkdir -p build/layout
 	@rm -f $@
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl < /dev/null > $*.log 2>&1 || (cat $*.log; exit 1)

@@ -102,10 +102,10 @@ Electrical characteristics
 
 The corners are tt (tt, 3.3 V, 27 C, vccd 1.8 V), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high, vccd 1.62 V) and ff_hot (ff, 3.6 V, 125 C, resistors and capacitors low, vccd 1.98 V). The minimum and maximum are the lowest and highest of the three corners, and typical is tt. The source column says how each figure was made:
 
-- extracted: the run ``signoff run signoff/maeref.toml`` of 2026-12-25 that .ci/run made on a clean clone of commit 90a76f4, with the pnp array, the resistor array, the mirror, the boost amplifier and the error amplifier simulated from their extracted layouts (capacitance only) and the bias generator, start-up, trim mux, level shifters and vccd detector from their schematics;
-- mismatch: ``make mismatch`` of 2026-12-25, at tt, with the same netlists and the sign-off's fixed seeds;
+- extracted: the run ``signoff run signoff/maeref.toml`` of 2026-12-25 that .ci/run made on a clean clone of commit f039b61, with all ten leaves simulated from their extracted layouts (capacitance only);
+- mismatch: ``make mismatch`` of 2026-12-25, with the same netlists and the sign-off's fixed seeds;
 - crossing: ``make crossings`` of 2026-12-25, recorded in the design review;
-- datasheet: ``make datasheet`` of 2026-12-25, the benches of bench/datasheet.toml on the same netlists;
+- datasheet: ``make datasheet`` of 2026-12-25 on the same commit, the benches of bench/datasheet.toml on the same netlists;
 - model: the real-number model with the parameters of its bench at each corner.
 
 .. list-table::
@@ -129,7 +129,7 @@ The corners are tt (tt, 3.3 V, 27 C, vccd 1.8 V), ss_cold (ss, 3.0 V, -40 C, res
    * - VREF sigma, untrimmed
      - code 0000, 27 C, 300 samples
      - 
-     - 4.74
+     - 4.82
      - 
      - mV
      - mismatch
@@ -163,16 +163,16 @@ The corners are tt (tt, 3.3 V, 27 C, vccd 1.8 V), ss_cold (ss, 3.0 V, -40 C, res
      - extracted
    * - temperature coefficient
      - box, -40 to 125 C, after trim
-     - 22.23
-     - 22.23
-     - 24.68
+     - 22.25
+     - 22.25
+     - 24.52
      - ppm/C
      - extracted
    * - temperature coefficient under mismatch
-     - tt, 30 samples, after trim
-     - 19.56
-     - 27.73
-     - 41.46
+     - 30 samples a corner, after trim
+     - 19.11
+     - 27.62
+     - 52.89
      - ppm/C
      - mismatch
    * - line regulation
@@ -184,16 +184,16 @@ The corners are tt (tt, 3.3 V, 27 C, vccd 1.8 V), ss_cold (ss, 3.0 V, -40 C, res
      - extracted
    * - PSRR
      - 10 kHz
-     - 53.2
-     - 57.6
-     - 61.6
+     - 53.0
+     - 57.3
+     - 61.1
      - dB
      - extracted
    * - PSRR
      - 100 Hz
-     - 80.9
+     - 80.8
      - 84.3
-     - 89.3
+     - 89.5
      - dB
      - extracted
    * - supply current, enabled
@@ -213,8 +213,8 @@ The corners are tt (tt, 3.3 V, 27 C, vccd 1.8 V), ss_cold (ss, 3.0 V, -40 C, res
    * - start-up
      - 10 us ramp of vdda, from all zero, to 1%
      - 11.2
-     - 18.8
-     - 29.6
+     - 18.9
+     - 29.7
      - us
      - extracted
    * - start-up
@@ -233,7 +233,7 @@ The corners are tt (tt, 3.3 V, 27 C, vccd 1.8 V), ss_cold (ss, 3.0 V, -40 C, res
      - crossing
    * - output noise
      - 10 Hz to 100 kHz
-     - 163
+     - 164
      - 168
      - 173
      - uV rms
@@ -247,15 +247,15 @@ The corners are tt (tt, 3.3 V, 27 C, vccd 1.8 V), ss_cold (ss, 3.0 V, -40 C, res
      - extracted
    * - phase margin, boost loops
      - core and output
-     - 78.4
-     - 80.1
+     - 77.7
+     - 79.6
      - 84.2
      - deg
      - extracted
    * - model error
      - -40 to 125 C, code 0000 and the trimmed code
-     - 0.166
-     - 0.167
+     - 0.164
+     - 0.164
      - 0.167
      - mV
      - model against extracted
@@ -400,7 +400,7 @@ VREF follows vdda up once the bias generator and the core run. With vdda ramped 
 Mismatch
 --------
 
-``make mismatch`` (run of 2026-12-25) records the vref bench with 300 fixed-seed samples and the tc bench with 30 at tt, with the drawn leaves extracted. The untrimmed VREF has a mean of 1.23134 V and a sigma of 4.74 mV, from 1.22045 to 1.24480 V, so every sample lies inside the trim cover. After trim the TC runs from 19.56 to 41.46 ppm/C (mean 27.73, sigma 5.89). The full records, with each sample's chosen code, are in "Mismatch records".
+``make mismatch`` (run of 2026-12-25) records the vref bench with 300 fixed-seed samples at tt and the tc bench with 30 at tt, ss_cold and ff_hot, with every leaf extracted. The untrimmed VREF has a mean of 1.23097 V and a sigma of 4.82 mV, from 1.21645 to 1.24397 V, so every sample lies inside the trim cover. After trim the TC has a mean of 27.6, 28.2 and 27.6 ppm/C and a sigma of 7.2, 6.6 and 6.4 ppm/C at the three corners. One sample of the 30 exceeds the 50 ppm/C limit, with 51.5 ppm/C at tt and 52.9 at ss_cold: the error amplifier's offset, which a trim at one temperature cannot remove, gives 72% of the spread (design notes, "Each block's share of the trimmed TC's spread"). The full records, with each sample's chosen code, are in "Mismatch records".
 
 .. figure:: datasheet_vref_histogram.png
 
@@ -449,7 +449,7 @@ The boost keeps the leg currents ten times closer than the plain cascode and fif
 Layout
 ------
 
-The five leaves of the core are drawn in Magic from the kit's device generators, each by one script in layout/, and pass DRC in KLayout and Magic and LVS in Netgen (the leaf configurations' runs in the same .ci/run). The bias generator, start-up, trim mux, level shifters and vccd detector are not drawn yet.
+Every leaf is drawn in Magic from the kit's device generators, each by one script in layout/, and passes DRC in KLayout and Magic and LVS in Netgen (the leaf configurations' runs in the same .ci/run). The leaves are not yet assembled into one macro.
 
 .. list-table::
    :header-rows: 1
@@ -458,10 +458,10 @@ The five leaves of the core are drawn in Magic from the kit's device generators,
      - area (um2)
      - arrangement
    * - maeref_pnp_array
-     - 1225
+     - 1244
      - 5 x 5 units, Q1 in the centre, the eight Q2 around it, Q3 and 15 dummies in the ring
    * - maeref_resistors
-     - 22189
+     - 23222
      - R1 and the string interleaved about a shared centroid, dummy strips at both ends of every row
    * - maeref_mirror
      - 9239
@@ -472,6 +472,21 @@ The five leaves of the core are drawn in Magic from the kit's device generators,
    * - maeref_error_amp
      - 58803
      - cross-quad input pair, matched loads, fold sinks and replica, the Miller capacitor and its zero resistor
+   * - maeref_bias
+     - 4946
+     - the beta multiplier's diode and ratio units in one common-centroid row, the PMOS mirror pair side by side, the resistors in one array with end dummies
+   * - maeref_startup
+     - 1326
+     - the long kick reference devices folded into two rows
+   * - maeref_trim_mux
+     - 542
+     - the 30 switches in four columns, one a tree level, vref between vss shields
+   * - maeref_level_shifter
+     - 116
+     - one tile whose rails abut, placed five times
+   * - maeref_vccd_detect
+     - 189
+     - the long loads stacked beside the inverters
 
 .. figure:: layout_maeref_error_amp.png
 
@@ -492,6 +507,14 @@ The five leaves of the core are drawn in Magic from the kit's device generators,
 .. figure:: layout_maeref_boost_amp.png
 
    The boost amplifier.
+
+.. figure:: layout_maeref_bias.png
+
+   The bias generator.
+
+.. figure:: layout_maeref_trim_mux.png
+
+   The trim mux.
 
 Real-number model
 -----------------

@@ -141,12 +141,62 @@ Each block's shortest bench run once outside CI at the crossings of the specific
      - no failing step: every step moves VREF 3.889 mV the right way and settles within 1% of the step in 3.67 us at most; the lowest VREF is 1.1973 V
      - trim_walk at tt
 
+Drawn core and the plan for the macro
+-------------------------------------
+
+The drawn core was read again with the plan for the macro, by hand calculation from the layout scripts and the kit's rules and with thirty samples of the tc bench at ss_cold and ff_hot.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 12 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix or reason for none
+     - test or run
+   * - E1
+     - The trimmed TC under mismatch is as wide at ss_cold and ff_hot as at tt: thirty samples gave 20.8 to 42.7 ppm/C at ss_cold and 20.1 to 42.3 at ff_hot (mean 27.7 and 28.3, sigma 5.9), so mean plus 3 sigma is 45 to 46 ppm/C against 50. The spread was put on the error amplifier's offset by equation only.
+     - degrades margin of tc_ppm
+     - No circuit change. With all ten leaves extracted, ``make mismatch`` gives a TC after trim of mean 27.6, 28.2 and 27.6 ppm/C and sigma 7.2, 6.6 and 6.4 ppm/C at tt, ss_cold and ff_hot, so mean plus 3 sigma is 49.3, 47.9 and 46.7 ppm/C, and one sample of 30 (seed 7, loop offset +0.80 mV) reaches 51.5 ppm/C at tt and 52.9 at ss_cold. Measured by switching each block's mismatch off in turn, the error amplifier gives 72% of the flattest-curve voltage's variance, the pnp array 15% and the mirror 13%. No plain slip was found, so the fix of the spread comes later with its own review; the miss of seed 7 is listed in signoff/pending.
+     - ``make mismatch`` and ``make mismatch-share`` ("Mismatch records", "Mismatch share records"; design notes, "Each block's share of the trimmed TC's spread")
+   * - E2
+     - The error amplifier's layout takes 58,803 um2 and is more than half empty.
+     - degrades area
+     - Taken up with the macro, whose floorplan needs the amplifier compacted first. Not changed here.
+     - the macro's floorplan and area
+   * - M1
+     - With maeref as the one cell of the models configuration, the stability bench would run the leaves as schematics, and no Tian probe can be placed at pgate, cas_core or cas_output inside a flat extracted macro.
+     - blocks three rows as judged
+     - signoff/maeref.toml lists all ten leaves with their layouts, so every row except psrr_db on the whole macro is judged with each leaf extracted. The macro's own configuration is taken up with the macro.
+     - the models configuration, every leaf extracted
+   * - M2
+     - R1's crossing between its columns was 105 squares of metal1, 13.1 ohm in series with R1: VREF 0.62 mV low at 27 C and a tilt of -3.1 ppm/C that no simulation shows. The 1 ohm rule was sized at tt, not at ff_hot.
+     - degrades margin
+     - The crossing is stacked metal1, metal2 and metal3, 6.8 um wide, about 0.32 ohm. Every leg-current path inside the leaves was worked through at ff_hot (7.4 uA) against 0.68 ohm, which also found the pnp array's base and collector returning on li alone (144 uV between Q1's and the Q2 units' bases), the string's bridges over R1 (11.5 ohm each) and its riser (21 ohm). Each now has metal on via arrays. The paths between the leaves are taken up with the macro.
+     - the table of hand calculations in the design notes ("Leg-current paths"); DRC and LVS of the two leaves
+   * - M3
+     - A circuit fault moved into a layout script alone makes the drawn block differ from its schematic, so LVS, not the fault's row, would catch it.
+     - blocks the faults as tests
+     - startup_kick_polarity makes the same slip in spice/maeref_startup.spice and in layout/maeref_startup.tcl, and its fault entry rebuilds the start-up's GDS. r1_unit_shorted already patched the resistor array's layout script, which the simulation reads, layout_emitter_open is a layout fault that LVS catches, and ready_one_clock_early is in the logic.
+     - LVS of the patched start-up matched (design notes, "Start-up fault on the drawn start-up"); the faults check of the models configuration
+   * - M4
+     - The plan's 0.10 mm2 cannot be met by the leaves' own areas and the floorplan's arrangement.
+     - degrades the plan's own budget
+     - Taken up with the macro: a floorplan to scale first, and at most 0.12 mm2.
+     - the macro's area in its configuration
+   * - M5
+     - Three leaf scripts rename their cell and end with gds write and quit, so one Magic session cannot source them into the macro.
+     - blocks the macro's build
+     - Taken up with the macro, which reads the GDS that ``make layout`` builds, each leaf in its own Magic process. The five new leaf scripts end the same way.
+     - the layout faults, which must bite with the macro built
+
 Planted faults
 --------------
 
 Four faults are planted by the sign-off's faults check in a copy of the project, each from a patch under tests/faults:
 
-- startup_kick_polarity: the kick chain's gates tied to en in place of en_b, so the bias generator is never kicked; vref_typical_v fails (VREF -0.3 mV at tt). In signoff/maeref.toml.
+- startup_kick_polarity: the kick chain's gates tied to en in place of en_b, so the bias generator is never kicked. The patch makes the same slip in the start-up's schematic and layout script, so LVS of the patched start-up still matches, and its entry rebuilds the start-up's GDS. vref_typical_v fails (VREF -0.27 mV at tt in the faults check of the .ci/run on commit f039b61). In signoff/maeref.toml.
 - layout_emitter_open: one emitter of Q2 left unwired in the pnp array's layout script; lvs fails. In signoff/maeref_pnp_array.toml.
 - r1_unit_shorted: a jumper of R1 in the resistor array's layout script drawn from the wrong head, which shorts one of R1's 14 units. The leg current rises by a thirteenth, and so does the model's string ratio, which the model bench fits from the extracted array. vref_typical_v fails (VREF 1.27253 V at tt, in the faults check of 2026-12-25). In signoff/maeref.toml.
 - ready_one_clock_early: the terminal count of maeref_ctrl's ready counter one short; logic_failures fails (ready rises 499 clocks after en_q, twice). In signoff/maeref.toml.

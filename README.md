@@ -40,29 +40,29 @@ maeref_ctrl (rtl/maeref_ctrl.sv) is the digital side, synthesised for sky130hd i
 
 ## Results
 
-The pnp array, the resistor array, the mirror, the boost amplifier and the error amplifier are drawn (see Layout below). Each figure in the first table comes from the run `signoff run signoff/maeref.toml` of 2026-12-25 that .ci/run made on a clean clone of commit 90a76f4 (SIGNOFF PASS, the three planted faults of this configuration caught), in which those five leaves are simulated from their extracted layouts (capacitance only) and the bias generator, start-up, trim mux, level shifters and vccd detector from their schematics. The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 125 C, low). The trim target VT27 is 1.22953 V, fixed from the tc bench at tt (see the design notes).
+Every leaf is drawn (see Layout below). Each figure in the first table comes from the run `signoff run signoff/maeref.toml` of 2026-12-25 that .ci/run made on a clean clone of commit f039b61 (SIGNOFF PASS, the three planted faults of this configuration caught), in which all ten leaves are simulated from their extracted layouts (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 125 C, low). The trim target VT27 is 1.22953 V, fixed from the tc bench at tt (see the design notes).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
-| tc_ppm, box, -40 to 125 C, after trim | at most 50 ppm/C | 22.23 | 24.68 | 23.57 | met |
-| tc_typical_ppm (stretch) | at most 25 ppm/C | 22.23 | | | met |
-| trim_error_mv | at most 2.0 mV | 1.665 | 1.482 | 1.129 | met |
+| tc_ppm, box, -40 to 125 C, after trim | at most 50 ppm/C | 22.25 | 24.52 | 23.56 | met |
+| tc_typical_ppm (stretch) | at most 25 ppm/C | 22.25 | | | met |
+| trim_error_mv | at most 2.0 mV | 1.665 | 1.484 | 1.128 | met |
 | trim_step_mv | at most 4.0 mV | 3.889 | 3.888 | 3.891 | met |
 | trim_cover_mv | at least 30 mV | 31.11 | 31.10 | 31.12 | met |
 | vref_typical_v, code 0000 | 1.15 to 1.25 V | 1.2312 | | | met |
-| vref_sigma_mv, 30 samples | at most 8 mV | 4.96 | | | met |
+| vref_sigma_mv, 30 samples | at most 8 mV | 4.93 | | | met |
 | line_mv, 3.0 to 3.6 V | at most 1.0 mV | 0.035 | 0.031 | 0.069 | met |
-| psrr_db at 10 kHz | at least 45 dB | 57.6 | 53.2 | 61.6 | met |
+| psrr_db at 10 kHz | at least 45 dB | 57.3 | 53.0 | 61.1 | met |
 | idd_ua | at most 60 uA | 32.0 | | | met |
-| startup_us, 10 us ramp | at most 50 us | 18.8 | 29.6 | 11.2 | met |
+| startup_us, 10 us ramp | at most 50 us | 18.9 | 29.7 | 11.2 | met |
 | startup_us, 1 ms ramp | at most 50 us | 0.0 | 0.0 | 0.0 | met |
 | pm_error_deg | at least 50 deg | 81.3 | 82.7 | 79.6 | met |
-| pm_boost_core_deg | at least 50 deg | 80.1 | 81.7 | 78.4 | met |
-| pm_boost_output_deg | at least 50 deg | 82.9 | 84.2 | 81.2 | met |
-| noise_uvrms, 10 Hz to 100 kHz (stretch) | at most 100 uV | 168 | 163 | 173 | missed |
+| pm_boost_core_deg | at least 50 deg | 79.6 | 81.3 | 77.7 | met |
+| pm_boost_output_deg | at least 50 deg | 82.8 | 84.2 | 81.1 | met |
+| noise_uvrms, 10 Hz to 100 kHz (stretch) | at most 100 uV | 168 | 164 | 173 | missed |
 | trim_cover_low_mv (the project's own) | at least 30 mV | 30.83 | 30.87 | 30.89 | met |
 | trim_cover_high_mv (the project's own) | at least 30 mV | 31.39 | 31.34 | 31.36 | met |
-| model_error_mv, model against transistors | at most 1.0 mV | 0.167 | 0.166 | 0.167 | met |
+| model_error_mv, model against transistors | at most 1.0 mV | 0.164 | 0.167 | 0.165 | met |
 | model_simulators_uv (the project's own) | at most 10 uV | 0 | 0 | 0 | met |
 | logic_failures | 0 | 0 | | | met |
 | logic_reset_unknowns | 0 | 0 | | | met |
@@ -74,36 +74,49 @@ Each drawn leaf also has a configuration of its own, signoff/LEAF.toml, which ch
 
 | configuration | row | limit | tt | ss_cold | ff_hot | DRC, LVS, extraction | verdict |
 |---|---|---|---|---|---|---|---|
-| maeref_pnp_array | tc_ppm | at most 50 ppm/C | 22.23 | 24.66 | 23.54 | clean, match, done | SIGNOFF PASS, planted layout fault caught |
+| maeref_pnp_array | tc_ppm | at most 50 ppm/C | 22.23 | 24.52 | 23.54 | clean, match, done | SIGNOFF PASS, planted layout fault caught |
 | maeref_resistors | trim_step_mv | at most 4.0 mV | 3.889 | 3.888 | 3.891 | clean, match, done | SIGNOFF PASS |
-| maeref_mirror | line_mv | at most 1.0 mV | 0.041 | 0.029 | 0.068 | clean, match, done | SIGNOFF PASS |
-| maeref_boost_amp | pm_boost_core_deg | at least 50 deg | 80.3 | 81.8 | 78.7 | clean, match, done | SIGNOFF PASS |
+| maeref_mirror | line_mv | at most 1.0 mV | 0.040 | 0.029 | 0.068 | clean, match, done | SIGNOFF PASS |
+| maeref_boost_amp | pm_boost_core_deg | at least 50 deg | 79.4 | 81.3 | 77.4 | clean, match, done | SIGNOFF PASS |
 | maeref_error_amp | pm_error_deg | at least 50 deg | 81.3 | 82.7 | 79.7 | clean, match, done | SIGNOFF PASS |
+| maeref_bias | startup_us, 10 us and 1 ms ramps | at most 50 us | 16.9, 0.0 | 26.6, 0.0 | 10.0, 0.0 | clean, match, done | SIGNOFF PASS |
+| maeref_startup | startup_us, 10 us and 1 ms ramps | at most 50 us | 17.1, 0.0 | 26.7, 0.0 | 10.2, 0.0 | clean, match, done | SIGNOFF PASS |
+| maeref_trim_mux | trim_step_mv | at most 4.0 mV | 3.889 | 3.888 | 3.891 | clean, match, done | SIGNOFF PASS |
+| maeref_level_shifter | startup_us, 10 us and 1 ms ramps | at most 50 us | 16.9, 0.0 | 26.6, 0.0 | 10.0, 0.0 | clean, match, done | SIGNOFF PASS |
+| maeref_vccd_detect | startup_us, 10 us and 1 ms ramps | at most 50 us | 16.9, 0.0 | 26.6, 0.0 | 10.0, 0.0 | clean, match, done | SIGNOFF PASS |
 
-In these runs only the configuration's own leaf is extracted; the other blocks are on their schematics, which no longer carry estimated wire loads.
+In these runs only the configuration's own leaf is extracted and the other blocks are on their schematics, which carry no estimated wire loads, so the start-up figures of the last four lie about 2 us under those of the whole circuit with every leaf extracted.
 
 The schematic figures before the layout, with estimated wire loads, come from the run `signoff run signoff/maeref.toml` of 2026-12-24. Against those, the extracted layout lengthened the start-up at the 10 us ramp by 1.0 to 2.8 us (ss_cold: 26.8 to 29.6 us), raised PSRR at 10 kHz by 1.1 to 2.1 dB, and moved no phase margin by more than 0.5 degrees.
 
-Under fixed-seed mismatch at tt (`make mismatch`, run of 2026-12-25, leaves extracted), the untrimmed VREF of 300 samples has a mean of 1.23134 V and a sigma of 4.74 mV (1.22045 to 1.24480 V), and the TC after trim of 30 samples runs from 19.56 to 41.46 ppm/C (mean 27.73, sigma 5.89). The design notes explain that spread.
+Under fixed-seed mismatch (`make mismatch`, run of 2026-12-25, every leaf extracted), the untrimmed VREF of 300 samples at tt has a mean of 1.23097 V and a sigma of 4.82 mV (1.21645 to 1.24397 V). The TC after trim of 30 samples a corner has a mean of 27.6, 28.2 and 27.6 ppm/C and a sigma of 7.2, 6.6 and 6.4 ppm/C at tt, ss_cold and ff_hot, and one sample of the 30 reaches 51.5 ppm/C at tt and 52.9 at ss_cold, which signoff/pending lists. Switched off block by block (`make mismatch-share`), the error amplifier's offset gives 72% of that spread, the pnp array 15% and the mirror 13%. The design notes explain it.
 
 signoff/pending lists every row not met, with its figure and reason, and everything of the specification that is not built yet. A missed stretch row does not fail the sign-off, which prints it as a note. The noise row's causes, and the one attempt at it, are in the design notes.
 
 ## Layout
 
-Each drawn leaf is placed from the kit's Magic device generators and wired by coordinates in one script, layout/LEAF.tcl, with the few procedures they share in layout/common.tcl. `make layout` builds the GDS of every leaf into build/layout.
+Each leaf is placed from the kit's Magic device generators and wired by coordinates in one script, layout/LEAF.tcl. The procedures that they share are in layout/common.tcl, with those of the row-built leaves in layout/rows.tcl and those of the two smallest in layout/fingers.tcl. `make layout` builds the GDS of every leaf into build/layout. The areas are the leaves' outlines from the same .ci/run.
 
 | leaf | area (um2) | arrangement |
 |---|---|---|
-| maeref_pnp_array | 1225 | 5 x 5 units at a 6.44 um pitch: Q1 in the centre, the eight Q2 units around it, Q3 in the middle of the top row, 15 dummies in the ring, e2 as a closed loop through the Q2 units and e1 on its axis |
-| maeref_resistors | 22189 | 7 rows of 25 units of two strips each, with a dummy strip at both ends of every row. R1 takes two columns mirrored about the centre, the string's foot fractions the middle row, and the string's centroid lies within 0.03 um of R1's |
+| maeref_pnp_array | 1244 | 5 x 5 units at a 6.44 um pitch: Q1 in the centre, the eight Q2 units around it, Q3 in the middle of the top row, 15 dummies in the ring, e2 as a closed 3 um loop through the Q2 units and e1 on its axis, every collector ring under metal1 |
+| maeref_resistors | 23222 | 7 rows of 25 units of two strips each, with a dummy strip at both ends of every row. R1 takes two columns mirrored about the centre and crosses between them under the lowest row on stacked metal1 to metal3, the string's foot fractions the middle row, and the string's centroid lies within 0.03 um of R1's |
 | maeref_mirror | 9239 | one row of M1 to M3 fingers paired on shared drains as a b c c b a, a dummy at each end, MC1 to MC3 beside it between dummies, in an n-tap guard ring |
 | maeref_boost_amp | 2097 | input pair as inp inn inn inp and loads as A B over B A, with dummies at the row ends, fold sources common-centroid, and the 1 pF MIM beside them |
 | maeref_error_amp | 58803 | the input pair as a cross-quad of W75 L20 fingers with dummies, the fold sinks and replica interleaved in one resistor array about a shared centre, the loads common-centroid, the 12.5 pF Miller MIM and its zero resistor |
+| maeref_bias | 4946 | a PMOS row with the mirror pair side by side on one source, two NMOS rows above it, one of them the beta multiplier's diode and four ratio units as dummy a b diode c d dummy, and the 26 degeneration and vxref strips in one array with the two degeneration strips in the middle and dummies at both ends |
+| maeref_startup | 1326 | the six long kick reference devices folded into two rows of three on shared diffusion above a sense row, all in one n-well, and the NMOS in one row in a p-tap ring |
+| maeref_trim_mux | 542 | the 30 switches as 15 two-finger devices in four columns, one a tree level, the taps entering on metal2 from the left, the selects on metal3 to the top, and vref leaving to the right between two vss shields |
+| maeref_level_shifter | 116 | a 7.6 x 15.3 um tile whose vss, vccd, vccd_ok and vdda rails run the full width, so the macro's five copies join by abutment, with in at the bottom and out and out_b at the top |
+| maeref_vccd_detect | 189 | the four long loads stacked in one well beside the sense NMOS and the output inverter |
 
 | | |
 |---|---|
 | ![pnp array](doc/layout_maeref_pnp_array.png) | ![resistor array](doc/layout_maeref_resistors.png) |
 | ![boost amplifier](doc/layout_maeref_boost_amp.png) | ![error amplifier](doc/layout_maeref_error_amp.png) |
+| ![bias generator](doc/layout_maeref_bias.png) | ![trim mux](doc/layout_maeref_trim_mux.png) |
+| ![start-up](doc/layout_maeref_startup.png) | ![vccd detector](doc/layout_maeref_vccd_detect.png) |
+| ![level shifter](doc/layout_maeref_level_shifter.png) | |
 
 ![mirror](doc/layout_maeref_mirror.png)
 
@@ -111,14 +124,15 @@ The pictures are made from the built GDS by `make layout-png` (layout/render.py 
 
 ## Use
 
-`make` runs the whole circuit at the typical corner and prints VREF, the supply current and the TC after trim. `make test` builds the layouts, runs the project's own tests of its measurement scripts, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make resistors` types out spice/maeref_resistors.spice from spice/gen_resistors.tcl with the string foot in whole units and eighths.
+`make` builds the leaves' layouts, then runs the whole circuit with every leaf extracted at the typical corner and prints VREF, the supply current and the TC after trim. `make test` builds the layouts, runs the project's own tests of its measurement scripts, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make resistors` types out spice/maeref_resistors.spice from spice/gen_resistors.tcl with the string foot in whole units and eighths.
 
-`make flow` runs the stock OpenROAD flow on maeref_ctrl and prints its slack and violations, as the flow bench does in the sign-off. Five targets run what is too long for CI and write their results for the documents:
+`make flow` runs the stock OpenROAD flow on maeref_ctrl and prints its slack and violations, as the flow bench does in the sign-off. Six targets run what is too long for CI and write their results for the documents:
 
 | target | what it runs | where the results go |
 |---|---|---|
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, power sequencing, an enable pulse and a trim walk (bench/crossings.toml) | build/crossings, recorded in the design review (Crossing runs) |
-| `make mismatch` | the vref bench with 300 fixed-seed samples and the tc bench with 30, at tt | the mismatch records in doc/ |
+| `make mismatch` | the vref bench with 300 fixed-seed samples at tt and the tc bench with 30 at tt, ss_cold and ff_hot | the mismatch records in doc/ |
+| `make mismatch-share` | the tc bench with 30 samples at tt on the schematics, as built and in copies with one block's mismatch switched off at a time | the mismatch share records in doc/ |
 | `make compare-mirror` | the boosted mirror against a plain cascode and a simple mirror, each with long and short fingers, in patched copies at every corner | the mirror comparison in doc/ |
 | `make model-records` | the model bench at the three corners, then the model for all sixteen codes over temperature and against vdda | the model records in doc/, the tt parameters in model/, curves in build/model_records |
 | `make datasheet` | the benches of bench/datasheet.toml at the three corners (curves of PSRR, noise, the supply ramp and the disabled current), with the tc and startup benches and the mismatch records | the datasheet's plots in doc/, figures in build/datasheet/figures.txt |
@@ -130,11 +144,11 @@ The project needs ngspice 45, Tcl 8.6, Magic, Netgen, KLayout, Icarus Verilog 13
 | folder | contents |
 |---|---|
 | spice | one subcircuit a file: the leaf blocks and the levels maeref, maeref_core and maeref_boosted_mirror |
-| layout | one Magic script a drawn leaf, the procedures they share, and the KLayout script that renders the pictures |
-| bench | ngspice decks, one a bench, with the include files that every deck shares, the Tcl post scripts and their measurement procedures, the command benches of the model and the logic with their testbenches, the datasheet's decks and plot script, and the patches of the mirror comparison in bench/variants |
+| layout | one Magic script a leaf, the procedures they share, and the KLayout script that renders the pictures |
+| bench | ngspice decks, one a bench, with the include files that every deck shares, the Tcl post scripts and their measurement procedures, the command benches of the model and the logic with their testbenches, the scripts of the mismatch records and shares, the datasheet's decks and plot script, and the patches of the mirror comparison in bench/variants |
 | rtl | maeref_ctrl, the control logic |
 | model | the real-number model and its tt parameters, generated by bench/model.tcl |
 | flow | the script, configuration and constraints that run the stock OpenROAD flow on maeref_ctrl, and the procedures that read its reports |
 | tests | tests of the measurement procedures, with their inputs in tests/cases, and the planted faults in tests/faults |
-| signoff | the sign-off configurations (the whole circuit and each drawn leaf), the copies of the locked limits, and the pending list |
-| doc | the datasheet and its plots, the design review table, the design notes, the mismatch and model records, the mirror comparison and the layout pictures |
+| signoff | the sign-off configurations (the whole circuit and each leaf), the copies of the locked limits, and the pending list |
+| doc | the datasheet and its plots, the design review table, the design notes, the mismatch, mismatch share and model records, the mirror comparison and the layout pictures |
