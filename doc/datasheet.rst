@@ -470,8 +470,8 @@ Every leaf is drawn in Magic from the kit's device generators, each by one scrip
      - 2097
      - input pair and loads common-centroid with end dummies, the 1 pF MIM capacitor
    * - maeref_error_amp
-     - 58803
-     - cross-quad input pair, matched loads, fold sinks and replica, the Miller capacitor and its zero resistor
+     - 34626
+     - cross-quad input pair, matched loads, fold sinks and replica, the Miller capacitor and its zero resistor in one corner
    * - maeref_bias
      - 4946
      - the beta multiplier's diode and ratio units in one common-centroid row, the PMOS mirror pair side by side, the resistors in one array with end dummies

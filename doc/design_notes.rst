@@ -405,3 +405,10 @@ Each block's share was measured with ``make mismatch-share`` (bench/mismatch_sha
 The shares add to 100.2%, so the parts add linearly. The loop offset, V(leg_b) - V(leg_a) at 27 C, has a sigma of 451 uV in these samples, and the flattest-curve voltage follows it with a slope of 9.55 and a correlation of 0.815. The error amplifier's part (4.49 mV) is its offset times that slope. What the offset does not explain (3.07 mV) is the pnp array and the mirror together.
 
 No plain slip was found. The kit's models draw mismatch for each device with no regard to its place, so these runs can point at a size and not at a placement, and every size is the plan's. The mirror's 1.9 mV is the 1.8 mV of the plan's budget for its 1600 um2 a leg. The pnp array's 2.0 mV is three times the plan's 0.7 mV, which counted only the units' saturation current. A saturation-current ratio is proportional to absolute temperature in delta VBE and is trimmed out, so the part that stays is another parameter of the kit's pnp mismatch (its current gain is the other one that the model draws); which one was not measured. No circuit was changed. The spread is set three quarters by the error amplifier's offset, and its fix comes with a review of its own.
+
+Error amplifier compacted
+-------------------------
+
+The first layout of the error amplifier took 58,803 um2, more than half of it empty. It now takes 34,626 um2 (135.5 by 255.6 um) with the same devices: the resistor array of fold sinks and replica keeps the full height at the left, the cross-quad input pair stands beside it, a right column holds the fold cascodes and diodes (crossed in two rows so that the cascodes sit on a diagonal) and the small devices, one band of common-centroid loads runs across the top of both, and the Miller MIM sits in the top right corner. The two end dummies of the old cascode row, which the schematic never had, were left out.
+
+The first compact version met every row but lost about 5 dB of PSRR at 10 kHz (52.4, 49.0 and 55.4 dB at tt, ss_cold and ff_hot in the whole circuit with every leaf extracted). Removing the extracted capacitances of the psrr deck one group at a time showed that the figure depends almost wholly on the balance between the capacitance to ground of the first stage's output (out1) and that of the mirror node: it falls by about 0.3 dB for each fF that the mirror node carries beyond out1, while couplings to vdda barely matter. Both cascodes now put their drains beside the middle tap, out1 leaves from the lower cascode row, and a vdda guard runs above the loads' gate bar, which brought PSRR back to within 0.4 to 0.7 dB of the first layout (56.8, 52.6 and 60.5 dB against 57.3, 53.0 and 61.1 dB, ``signoff sim signoff/maeref.toml psrr`` at each corner, 2026-12-25). Taking inp and inn down to the bottom edge first put each riser over the other input's gate, which raised the coupling between them from 2 to 21 fF; swapping the risers brought it to 2.3 fF. The schematic alone gives 54.6 dB at tt with no wiring at all, so the PSRR margin is set by fF-level wiring at two nodes, and the macro's wiring near them needs the same care.

@@ -163,8 +163,8 @@ The drawn core was read again with the plan for the macro, by hand calculation f
    * - E2
      - The error amplifier's layout takes 58,803 um2 and is more than half empty.
      - degrades area
-     - Taken up with the macro, whose floorplan needs the amplifier compacted first. Not changed here.
-     - the macro's floorplan and area
+     - Compacted to 34,626 um2 (135.5 by 255.6 um) with the same devices, before the macro is assembled. A first compact version lost about 5 dB of PSRR at 10 kHz to a few fF at the mirror node, which the routing now balances (design notes, "Error amplifier compacted").
+     - the error amplifier's own configuration (pm_error_deg); the models configuration's psrr_db with every leaf extracted
    * - M1
      - With maeref as the one cell of the models configuration, the stability bench would run the leaves as schematics, and no Tian probe can be placed at pgate, cas_core or cas_output inside a flat extracted macro.
      - blocks three rows as judged

@@ -77,18 +77,6 @@ proc blanket {name {both 0}} {
         [expr {[column $name [dict get $::mos($name) nf]] + 0.115}] [expr {[gate_y $name] + 0.115}]
 }
 
-# vertical tap strip between two devices
-proc tap_strip {kind x y1 y2} {
-    set tap [expr {$kind eq "n" ? "mvnsd" : "mvpsd"}]
-    set contact [expr {$kind eq "n" ? "mvnsc" : "mvpsc"}]
-    foreach layer [list $tap li m1] {
-        rect $layer [expr {$x - 0.3}] $y1 [expr {$x + 0.3}] $y2
-    }
-    foreach layer [list $contact viali] {
-        rect $layer [expr {$x - 0.085}] [expr {$y1 + 0.215}] [expr {$x + 0.085}] [expr {$y2 - 0.215}]
-    }
-}
-
 # resistor array
 # strips l = 240 side by side, both strings of sinks interleaved around a replica strip,
 # the rest of the replica on the flanks and a dummy at each end
@@ -169,92 +157,27 @@ foreach role {p n} {
 set x $strip_x($chain_end(r))
 rect m1 $x [expr {$pad_high - 1.0}] $strip_x($last) [expr {$pad_high + 1.0}]
 
-# string heads leave on the lowest tracks for the risers in the next channel
-set riser_replica 47.4
+# string heads run along the bottom, under the quad, to the cascodes
+# the fold nodes also climb the channel beside the array to the quad's drains
 set riser_fold_p 48.3
 set riser_fold_n 49.2
 set head_y(r) 1.5
 set head_y(p) 2.4
 set head_y(n) 3.3
-set head_riser(r) $riser_replica
-set head_riser(p) $riser_fold_p
-set head_riser(n) $riser_fold_n
+set head_riser(r) 103.6
+set head_riser(p) 104.5
+set head_riser(n) 105.4
 foreach role {r p n} {
     stub $chain_start($role) $pad_low $head_y($role)
     track $head_y($role) $strip_x($chain_start($role)) $head_riser($role)
 }
 
-# fold cascodes and cascode diodes
-# one row with a dummy at each end, the cascodes in the middle and a diode on each side
-# Taps stand between the devices because Magic's latch-up rule wants every n diffusion within 15 um of one.
-set cascode_x0 57.89
-set cascode_step 11.98
-set cascode_bottom 2.04
-set cascode_middle [expr {$cascode_bottom + 20.0}]
-foreach k {0 1 2 3 4 5} name {cascode_dummy_left cascode_diode_1 cascode_p cascode_n cascode_diode_2 cascode_dummy_right} {
-    mos $name n [expr {$cascode_x0 + $k * $cascode_step}] $cascode_bottom 40 10 1 1
-}
-set cascode_ring_left 51.0
-set cascode_ring_right [expr {$cascode_x0 + 5 * $cascode_step + 5.29 + 1.6}]
-set cascode_ring_top 44.08
-ring p $cascode_ring_left 0 $cascode_ring_right $cascode_ring_top
-rect m1 [expr {$array_right - 0.6}] 0 [expr {$cascode_ring_left + 0.6}] 0.6
-for {set k 0} {$k < 5} {incr k} {
-    tap_strip p [expr {$cascode_x0 + $k * $cascode_step + 5.99}] 0.6 [top cascode_dummy_left]
-}
-
-blanket cascode_dummy_left 1
-blanket cascode_dummy_right 1
-rect m1 [expr {$cascode_ring_left + 0.6}] [expr {$cascode_middle - 1.0}] [expr {[column cascode_dummy_left 0] - 0.115}] [expr {$cascode_middle + 1.0}]
-rect m1 [expr {[column cascode_dummy_right 1] + 0.115}] [expr {$cascode_middle - 1.0}] [expr {$cascode_ring_right - 0.6}] [expr {$cascode_middle + 1.0}]
-
-# gates on one bar, each diode's drain up into it
-gate_bar cascode_diode_1 top cascode_diode_2
-foreach x [list [column cascode_diode_1 1] [column cascode_diode_2 0]] {
-    rect m1 [expr {$x - 0.115}] [expr {$cascode_middle + 19.9}] [expr {$x + 0.115}] [expr {[gate_y cascode_diode_1] + 0.115}]
-}
-
-# risers between the cascodes and the right column, which is placed from here
-set east [expr {$cascode_ring_right + 0.72}]
-proc east {dx} {
-    expr {$::east + $dx}
-}
-set riser_vss [east 0.0]
-set riser_tail [east 0.9]
-set riser_out1 [east 1.8]
-set riser_mirror [east 2.7]
-set riser_vcn [east 3.6]
-
-set cascode_y(replica) [expr {$cascode_middle - 15.0}]
-set cascode_y(fold_p) [expr {$cascode_middle - 9.0}]
-set cascode_y(fold_n) [expr {$cascode_middle - 3.0}]
-set cascode_y(out1) [expr {$cascode_middle + 3.0}]
-set cascode_y(mirror) [expr {$cascode_middle + 9.0}]
-set cascode_y(vcn) [expr {[gate_y cascode_diode_1] + 0.13}]
-foreach {net x} [list \
-    replica [column cascode_diode_1 0] replica [column cascode_diode_2 1] \
-    fold_p [column cascode_p 0] out1 [column cascode_p 1] \
-    mirror [column cascode_n 0] fold_n [column cascode_n 1]] {
-    via1 $x $cascode_y($net)
-}
-foreach x [list [finger cascode_p 0] [finger cascode_n 0]] {
-    via1 $x $cascode_y(vcn)
-}
-foreach {net x1 x2} [list \
-    replica $riser_replica [column cascode_diode_2 1] \
-    fold_p $riser_fold_p [column cascode_p 0] \
-    fold_n $riser_fold_n [column cascode_n 1] \
-    out1 [column cascode_p 1] $riser_out1 \
-    mirror [column cascode_n 0] $riser_mirror \
-    vcn [finger cascode_p 0] $riser_vcn] {
-    rect m2 $x1 [expr {$cascode_y($net) - 0.3}] $x2 [expr {$cascode_y($net) + 0.3}]
-}
-
 # input pair, cross-quad in its own well at tail
 # upper row p1 n1, lower row n2 p2, a dummy at each end of a row
-# The two fingers of a row keep their own sources, with a well tap between them, for the same latch-up rule.
-set quad_x [expr {$cascode_x0 + 2.5 * $cascode_step}]
-set row_lower 48.8
+# The two fingers of a row keep their own sources, with a well tap between them, for the latch-up rule.
+set quad_x 77.16
+set quad_bottom 0.5
+set row_lower [expr {$quad_bottom + 1.8}]
 set row_upper [expr {$row_lower + 75.97 + 4.0}]
 foreach row {lower upper} names {{input_n2 input_p2 dummy_bl dummy_br} {input_p1 input_n1 dummy_tl dummy_tr}} {
     lassign $names first second left right
@@ -269,11 +192,10 @@ foreach row {lower upper} names {{input_n2 input_p2 dummy_bl dummy_br} {input_p1
 }
 set quad_left [expr {$quad_x - 26.16}]
 set quad_right [expr {$quad_x + 26.16}]
-set quad_bottom 47.0
 set quad_top [expr {$row_upper + 75.97 + 1.8}]
 ring n $quad_left $quad_bottom $quad_right $quad_top
 rect nwell [expr {$quad_left - 0.5}] [expr {$quad_bottom - 0.5}] [expr {$quad_right + 0.5}] [expr {$quad_top + 0.5}]
-tap_strip n $quad_x [expr {$quad_bottom + 0.6}] [expr {$quad_top - 0.6}]
+tap_strip n [expr {$quad_x - 0.3}] [expr {$quad_bottom + 0.6}] [expr {$quad_x + 0.3}] [expr {$quad_top - 0.6}]
 foreach row {lower upper} {
     set y $row_y($row)
     rect m1 [expr {$quad_left + 0.6}] [expr {$y - 1.0}] [expr {$quad_x - 24.53}] [expr {$y + 1.0}]
@@ -299,17 +221,18 @@ foreach row {upper lower} {
         via1 $fold_x($row,$side) $y
     }
     set y $row_y($row)
-    rect m2 [expr {$quad_x - 23.27}] [expr {$y - 0.3}] $riser_tail [expr {$y + 0.3}]
+    rect m2 [expr {$quad_x - 23.27}] [expr {$y - 0.3}] [expr {$quad_x + 23.27}] [expr {$y + 0.3}]
     foreach x [list [expr {$quad_x - 23.27}] [expr {$quad_x - 0.945}] [expr {$quad_x + 0.945}] [expr {$quad_x + 23.27}]] {
         via1 $x $y
     }
 }
 
 # gates meet in the channel between the rows, inp below inn
+# Each drops to the bottom edge over a lower finger of its own input, to keep inp and inn apart.
 set inp_y [expr {$row_lower + 75.97 + 1.27}]
 set inn_y [expr {$inp_y + 1.4}]
-set inp_x [expr {$quad_x - 8.0}]
-set inn_x [expr {$quad_x + 8.0}]
+set inp_x [expr {$quad_x + 8.0}]
+set inn_x [expr {$quad_x - 8.0}]
 set gate_low [gate_y input_n2]
 set gate_high [gate_y input_p1 bottom]
 lift [expr {$quad_x - 15.0}] $gate_high $inp_y
@@ -317,208 +240,281 @@ lift [expr {$quad_x + 15.0}] $gate_low $inp_y
 lift [expr {$quad_x + 5.0}] $gate_high $inn_y
 lift [expr {$quad_x - 5.0}] $gate_low $inn_y
 track $inp_y [expr {$quad_x - 15.0}] [expr {$quad_x + 15.0}]
-track $inn_y [expr {$quad_x - 5.0}] $inn_x
+track $inn_y $inn_x [expr {$quad_x + 5.0}]
 riser $inp_x $inp_y
 riser $inn_x $inn_y
+rect m3 [expr {$inp_x - 0.2}] 0 [expr {$inp_x + 0.2}] $inp_y
+rect m3 [expr {$inn_x - 0.2}] 0 [expr {$inn_x + 0.2}] $inn_y
 
-# strings' heads and the fold nodes up the left channel
-riser $riser_replica $head_y(r) $cascode_y(replica)
-riser $riser_fold_p $head_y(p) $cascode_y(fold_p) $fold_y(lower,p) $fold_y(upper,p)
-riser $riser_fold_n $head_y(n) $cascode_y(fold_n) $fold_y(lower,n) $fold_y(upper,n)
+riser $riser_fold_p $head_y(p) $fold_y(lower,p) $fold_y(upper,p)
+riser $riser_fold_n $head_y(n) $fold_y(lower,n) $fold_y(upper,n)
 
-# miller capacitor and zero resistor
-set cap_x [east 56.2]
-set cap_y 40.7
-place [generate sky130_fd_pr__cap_mim_m3_1 w 79 l 79 wmax 0 lmax 0] miller $cap_x $cap_y
-set zero_x [east 8.1]
-place [generate sky130_fd_pr__res_high_po_0p69 l 60 guard 0] zero $zero_x $cap_y
-set zero_top [expr {$cap_y + 31.0}]
-set zero_bottom [expr {$cap_y - 31.0}]
-set comp_x [east 11.6]
-via1 $zero_x $zero_top
-track $zero_top $zero_x $riser_out1
-via1 $zero_x $zero_bottom
-track $zero_bottom $zero_x $comp_x
-via2 $comp_x $zero_bottom
-via3 $comp_x $zero_bottom
-rect m4 [expr {$comp_x - 0.25}] [expr {$zero_bottom - 0.5}] [expr {$cap_x - 39.0}] [expr {$zero_bottom + 0.5}]
+# right column, bottom to top: cascodes, small nmos row, small pmos rows
+# Its risers for mirror, out1, vcn and out run up the left side, those for en and en_b on the right.
+set riser_mirror 106.3
+set riser_out1 107.2
+set riser_vcn 108.1
+set riser_out 109.0
+set riser_en_b 126.0
+set riser_en 127.0
+set right_edge 135.3
+set pin_x [expr {$right_edge - 0.7}]
 
-# small nmos row: output sink and switch, vcn pull-down, enable inverter
-set ring_n_left [east 13.6]
-set ring_n_right [east 56.2]
-set ring_n_bottom 83.0
-set ring_n_top 99.1
-ring p $ring_n_left $ring_n_bottom $ring_n_right $ring_n_top
-set nmos_base 87.3
-mos out_sink n [east 17.49] $nmos_base 8 4
-mos out_switch n [east 22.32] $nmos_base 4 0.5
-mos vcn_off n [east 25.6] $nmos_base 1 0.5
-mos invert_n n [east 28.6] $nmos_base 1 0.5
+# fold cascodes and cascode diodes, crossed in two rows so that the cascodes sit on a diagonal
+# Taps stand between the devices because Magic's latch-up rule wants every n diffusion within 15 um of one.
+# Both cascodes put their drains beside the middle tap, and out1 leaves from the lower row. The 10 kHz
+# PSRR falls by about 0.3 dB for each fF that the mirror node has to ground beyond out1, so out1 keeps the larger share.
+set cascode_left 104.2
+set cascode_right [expr {$cascode_left + 25.76}]
+set cascode_top 87.56
+set cascode_x(0) [expr {$cascode_left + 6.89}]
+set cascode_x(1) [expr {$cascode_x(0) + 11.98}]
+ring p $cascode_left 0 $cascode_right $cascode_top
+tap_strip p $cascode_left 43.48 $cascode_right 44.08
+foreach bottom {2.04 45.52} names {{cascode_diode_1 cascode_p} {cascode_n cascode_diode_2}} {
+    foreach k {0 1} name $names {
+        mos $name n $cascode_x($k) $bottom 40 10 1 1
+    }
+    set middle [expr {$cascode_x(0) + 5.99}]
+    tap_strip p [expr {$middle - 0.3}] [expr {$bottom - 1.44}] [expr {$middle + 0.3}] [expr {$bottom + 40.0}]
+    gate_bar [lindex $names 0] top [lindex $names 1]
+}
 
-set riser_out [east 35.1]
-set riser_en_b [east 52.6]
-set riser_en [east 53.6]
-set riser_vbn [east 16.6]
-set riser_vbp [east 25.1]
-set nmos_below(0) 86.3
-set nmos_below(1) 85.4
-set nmos_below(2) 84.5
-set nmos_above(0) 96.7
-set nmos_above(1) 97.6
+# each diode's drain up into its gate bar, the upper bar carried on over diode 2's outer drain
+foreach name {cascode_diode_2 cascode_diode_1} {
+    set x [column $name 1]
+    rect m1 [expr {$x - 0.115}] [expr {[top $name] - 0.1}] [expr {$x + 0.115}] [expr {[gate_y $name] + 0.115}]
+}
+set y [gate_y cascode_diode_2]
+rect m1 [finger cascode_diode_2 0] [expr {$y - 0.115}] [expr {[column cascode_diode_2 1] + 0.115}] [expr {$y + 0.115}]
+foreach name {cascode_n cascode_diode_1} {
+    set y [expr {[gate_y $name] + 0.13}]
+    via1 [finger $name 0] $y
+    track $y [finger $name 0] $riser_vcn
+}
+foreach {name k y riser} [list \
+    cascode_diode_1 0 10.0 $head_riser(r) \
+    cascode_p 1 16.0 $head_riser(p) \
+    cascode_p 0 22.0 $riser_out1 \
+    cascode_n 0 53.5 $riser_mirror \
+    cascode_n 1 59.5 $head_riser(n) \
+    cascode_diode_2 0 65.5 $head_riser(r)] {
+    via1 [column $name $k] $y
+    track $y [column $name $k] $riser
+}
+riser $head_riser(r) $head_y(r) 10.0 65.5
+riser $head_riser(p) $head_y(p) 16.0
+riser $head_riser(n) $head_y(n) 59.5
+
+# vss from the array's ring to the cascodes' ring, under the quad
+track 0.3 45.6 [expr {$cascode_left + 0.3}]
+via1 45.6 0.3
+via1 [expr {$cascode_left + 0.3}] 0.3
+
+# small nmos row on the cascodes' ring: vcn pull-down, output switch and sink, inverter
+set nmos_bottom [expr {$cascode_top - 0.6}]
+set nmos_top 102.8
+ring p $cascode_left $nmos_bottom $cascode_right $nmos_top
+set nmos_base 89.96
+mos vcn_off n 111.0 $nmos_base 1 0.5
+mos out_switch n 114.0 $nmos_base 4 0.5
+mos out_sink n 118.8 $nmos_base 8 4
+mos invert_n n 123.6 $nmos_base 1 0.5
+set nmos_below(0) 88.96
+set nmos_below(1) 88.06
+set nmos_above(vbn) 99.36
+set nmos_above(en_b) 100.26
+set nmos_above(en) 101.16
 
 # sources straight down to the ring, drains to the tracks below, gates to those above
-foreach x [list [column out_sink 0] [column vcn_off 1] [column invert_n 1]] {
-    rect m1 [expr {$x - 0.115}] [expr {$ring_n_bottom + 0.3}] [expr {$x + 0.115}] $nmos_base
+foreach x [list [column vcn_off 1] [column out_sink 1] [column invert_n 0]] {
+    rect m1 [expr {$x - 0.115}] [expr {$nmos_bottom + 0.3}] [expr {$x + 0.115}] $nmos_base
 }
-drop [column out_sink 1] $nmos_base $nmos_below(0)
-drop [column out_switch 0] $nmos_base $nmos_below(0)
-track $nmos_below(0) [column out_sink 1] [column out_switch 0]
-drop [column invert_n 0] $nmos_base $nmos_below(0)
-track $nmos_below(0) [column invert_n 0] $riser_en_b
-drop [column out_switch 1] $nmos_base $nmos_below(1)
-track $nmos_below(1) [column out_switch 1] $riser_out
-drop [column vcn_off 0] $nmos_base $nmos_below(2)
-track $nmos_below(2) [column vcn_off 0] $riser_vcn
+drop [column vcn_off 0] $nmos_base $nmos_below(0)
+track $nmos_below(0) [column vcn_off 0] $riser_vcn
+drop [column out_switch 1] $nmos_base $nmos_below(0)
+drop [column out_sink 0] $nmos_base $nmos_below(0)
+track $nmos_below(0) [column out_switch 1] [column out_sink 0]
+drop [column invert_n 1] $nmos_base $nmos_below(0)
+track $nmos_below(0) [column invert_n 1] $riser_en_b
+drop [column out_switch 0] $nmos_base $nmos_below(1)
+track $nmos_below(1) [column out_switch 0] $riser_out
 
-lift [finger out_sink 0] [gate_y out_sink] $nmos_above(0)
-track $nmos_above(0) [finger out_sink 0] $riser_vbn
-lift [finger vcn_off 0] [gate_y vcn_off] $nmos_above(0)
-track $nmos_above(0) [finger vcn_off 0] $riser_en_b
-lift [finger out_switch 0] [gate_y out_switch] $nmos_above(1)
-lift [finger invert_n 0] [gate_y invert_n] $nmos_above(1)
-track $nmos_above(1) [finger out_switch 0] $riser_en
+lift [finger out_sink 0] [gate_y out_sink] $nmos_above(vbn)
+track $nmos_above(vbn) [finger out_sink 0] $pin_x
+lift [finger vcn_off 0] [gate_y vcn_off] $nmos_above(en_b)
+track $nmos_above(en_b) [finger vcn_off 0] $riser_en_b
+lift [finger out_switch 0] [gate_y out_switch] $nmos_above(en)
+lift [finger invert_n 0] [gate_y invert_n] $nmos_above(en)
+track $nmos_above(en) [finger out_switch 0] $pin_x
 
-# vss from this row to the cascode ring
-track 91.0 $riser_vss [expr {$ring_n_left + 0.3}]
-via1 [expr {$ring_n_left + 0.3}] 91.0
-track 40.0 $riser_vss [expr {$cascode_ring_right - 0.3}]
-via1 [expr {$cascode_ring_right - 0.3}] 40.0
-riser $riser_vss 40.0 91.0
+# pmos well at vdda, its top side shared with the loads
+# bias and switches in the lower row, the output stage and pull-ups in the upper row over a tap strip
+set pmos_left 106.3
+set pmos_right 134.95
+set pmos_bottom 104.0
+set load_tap 163.0
+ring n $pmos_left $pmos_bottom $pmos_right [expr {$load_tap + 0.6}]
+rect nwell [expr {$pmos_left - 0.4}] [expr {$pmos_bottom - 0.4}] $right_edge $load_tap
 
-# pmos well at vdda, with bias, switches and output stage below and the loads above
-set ring_p_left [east 12.1]
-set ring_p_right [east 104.0]
-set ring_p_bottom 104.0
-set ring_p_top 136.6
-ring n $ring_p_left $ring_p_bottom $ring_p_right $ring_p_top
-rect nwell [expr {$ring_p_left - 0.5}] [expr {$ring_p_bottom - 0.5}] [expr {$ring_p_right + 0.5}] [expr {$ring_p_top + 0.5}]
+set lower_base 108.4
+mos tail_switch p 110.0 $lower_base 4 0.5
+mos bias p 118.0 $lower_base 4 4 3
+mos bias_switch p 126.5 $lower_base 4 0.5
+set lower_below(0) 107.4
+set lower_below(1) 106.5
+set lower_below(2) 105.6
+set lower_above(vbp) 113.9
+set lower_above(en_b) 114.8
 
-set pmos_base 108.3
-mos tail_switch p [east 15.1] $pmos_base 4 0.5
-mos bias p [east 24.22] $pmos_base 4 4 3
-mos bias_switch p [east 33.34] $pmos_base 4 0.5
-mos drive p [east 39.1] $pmos_base 10 1 4
-mos out_off p [east 44.9] $pmos_base 1 0.5
-mos out1_off p [east 47.6] $pmos_base 1 0.5
-mos invert_p p [east 50.3] $pmos_base 1 0.5
-
-set pmos_below(0) 107.3
-set pmos_below(1) 106.4
-set pmos_below(2) 105.5
-set pmos_above(vbp) 119.7
-set pmos_above(en) 119.7
-set pmos_above(en_b) 120.6
-set pmos_above(out1) 121.5
-set pmos_above(load_d) 122.4
-set pmos_above(vdda) 123.3
-
-# sources straight down to the ring, drains to the tracks below
-foreach {name k} {bias 0 bias 2 drive 0 drive 2 drive 4 out_off 1 out1_off 1 invert_p 1} {
-    set x [column $name $k]
-    rect m1 [expr {$x - 0.115}] [expr {$ring_p_bottom + 0.3}] [expr {$x + 0.115}] $pmos_base
+foreach k {0 2} {
+    set x [column bias $k]
+    rect m1 [expr {$x - 0.115}] [expr {$pmos_bottom + 0.3}] [expr {$x + 0.115}] $lower_base
 }
+drop [column tail_switch 1] $lower_base $lower_below(0)
+drop [column bias 1] $lower_base $lower_below(0)
+track $lower_below(0) [column tail_switch 1] [column bias 1]
+drop [column bias 3] $lower_base $lower_below(0)
+drop [column bias_switch 0] $lower_base $lower_below(0)
+track $lower_below(0) [column bias 3] [column bias_switch 0]
+drop [column bias_switch 1] $lower_base $lower_below(2)
+track $lower_below(2) $riser_vcn [column bias_switch 1]
 
-drop [column tail_switch 1] $pmos_base $pmos_below(0)
-drop [column bias 1] $pmos_base $pmos_below(0)
-track $pmos_below(0) [column tail_switch 1] [column bias 1]
-drop [column bias 3] $pmos_base $pmos_below(0)
-drop [column bias_switch 0] $pmos_base $pmos_below(0)
-track $pmos_below(0) [column bias 3] [column bias_switch 0]
-drop [column drive 1] $pmos_base $pmos_below(0)
-drop [column drive 3] $pmos_base $pmos_below(0)
-drop [column out_off 0] $pmos_base $pmos_below(0)
-track $pmos_below(0) $riser_out [column out_off 0]
-drop [column tail_switch 0] $pmos_base $pmos_below(1)
-track $pmos_below(1) $riser_tail [column tail_switch 0]
-set riser_out1_local [east 46.1]
-drop [column out1_off 0] $pmos_base $pmos_below(1)
-track $pmos_below(1) $riser_out1_local [column out1_off 0]
-drop [column bias_switch 1] $pmos_base $pmos_below(2)
-track $pmos_below(2) $riser_vcn [column bias_switch 1]
-drop [column invert_p 0] $pmos_base $pmos_below(2)
-track $pmos_below(2) [column invert_p 0] $riser_en_b
+# tail straight across to the quad's ring, which is the tail node
+drop [column tail_switch 0] $lower_base $lower_below(1)
+track $lower_below(1) [expr {$quad_right - 0.3}] [column tail_switch 0]
+via1 [expr {$quad_right - 0.3}] $lower_below(1)
 
-# gates to the tracks above, which the loads' drains share from the other side
 gate_bar bias
-gate_bar drive
-lift [finger tail_switch 0] [gate_y tail_switch] $pmos_above(en_b)
-lift [finger bias_switch 0] [gate_y bias_switch] $pmos_above(en_b)
-track $pmos_above(en_b) [finger tail_switch 0] $riser_en_b
-lift [finger bias 1] [gate_y bias] $pmos_above(vbp)
-track $pmos_above(vbp) [finger bias 1] $riser_vbp
-lift [finger drive 1] [gate_y drive] $pmos_above(out1)
-foreach name {out_off out1_off invert_p} {
-    lift [finger $name 0] [gate_y $name] $pmos_above(en)
+lift [finger bias 1] [gate_y bias] $lower_above(vbp)
+track $lower_above(vbp) [finger bias 1] $pin_x
+lift [finger tail_switch 0] [gate_y tail_switch] $lower_above(en_b)
+lift [finger bias_switch 0] [gate_y bias_switch] $lower_above(en_b)
+track $lower_above(en_b) [finger tail_switch 0] [finger bias_switch 0]
+
+set upper_tap 130.5
+tap_strip n [expr {$pmos_left + 0.6}] $upper_tap [expr {$pmos_right - 0.6}] [expr {$upper_tap + 0.6}]
+set upper_base [expr {$upper_tap + 3.5}]
+mos drive p 111.5 $upper_base 10 1 4
+mos out_off p 116.0 $upper_base 1 0.5
+mos out1_off p 118.5 $upper_base 1 0.5
+mos invert_p p 121.0 $upper_base 1 0.5
+set upper_below(out) [expr {$upper_base - 1.0}]
+set upper_below(out1) [expr {$upper_base - 1.9}]
+set upper_above(out1) [expr {$upper_base + 11.5}]
+set upper_above(en) [expr {$upper_base + 12.4}]
+
+foreach {name k} {drive 0 drive 2 drive 4 out_off 1 out1_off 1 invert_p 1} {
+    set x [column $name $k]
+    rect m1 [expr {$x - 0.115}] [expr {$upper_tap + 0.3}] [expr {$x + 0.115}] $upper_base
 }
-track $pmos_above(en) [finger out_off 0] $riser_en
+foreach {name k} {drive 1 drive 3 out_off 0} {
+    drop [column $name $k] $upper_base $upper_below(out)
+}
+track $upper_below(out) $riser_out [column out_off 0]
+drop [column invert_p 0] $upper_base $upper_below(out)
+track $upper_below(out) [column invert_p 0] $riser_en_b
+drop [column out1_off 0] $upper_base $upper_below(out1)
+track $upper_below(out1) $riser_out1 [column out1_off 0]
+
+gate_bar drive
+lift [finger drive 0] [gate_y drive] $upper_above(out1)
+track $upper_above(out1) $riser_out1 [finger drive 0]
+foreach name {out_off out1_off invert_p} {
+    lift [finger $name 0] [gate_y $name] $upper_above(en)
+}
+track $upper_above(en) [finger out_off 0] $riser_en
 
 # loads in the order d1 o1 o2 d2, the output stack between the two halves of the diode stack
-set load_base 124.3
-mos load_dummy_left p [east 14.99] $load_base 10 2
-mos load_stack p [east 47.46] $load_base 10 20 3
-mos load_diode_2 p [east 88.93] $load_base 10 20
-mos load_dummy_right p [east 101.11] $load_base 10 2
-blanket load_dummy_left
-blanket load_dummy_right
-rect m1 [expr {$ring_p_left + 0.6}] [expr {$load_base + 2.0}] [expr {[column load_dummy_left 0] - 0.115}] [expr {$load_base + 4.0}]
-rect m1 [expr {[column load_dummy_right 1] + 0.115}] [expr {$load_base + 2.0}] [expr {$ring_p_right - 0.6}] [expr {$load_base + 4.0}]
+# one band across the top of the quad and the right column, tapped from below only
+set load_base [expr {$load_tap + 1.6}]
+rect nwell 46.62 [expr {$load_tap - 0.4}] $right_edge [expr {$load_base + 10.4}]
+tap_strip n 47.0 $load_tap $pmos_right [expr {$load_tap + 0.6}]
+mos load_dummy_left p 48.29 $load_base 10 2
+mos load_stack p 80.51 $load_base 10 20 3
+mos load_diode_2 p 121.73 $load_base 10 20
+mos load_dummy_right p 133.66 $load_base 10 2
+foreach name {load_dummy_left load_dummy_right} {
+    blanket $name
+    rect m1 [expr {[column $name 0] - 0.115}] [expr {$load_tap + 0.3}] [expr {[column $name 1] + 0.115}] [expr {$load_base + 0.5}]
+}
+set x [column load_stack 1]
+rect m1 [expr {$x - 0.115}] [expr {$load_tap + 0.3}] [expr {$x + 0.115}] [expr {$load_base + 0.5}]
 
 # the gates on one bar, which the mirror node's drain joins at the right end
 gate_bar load_stack top load_diode_2
 set bar_y [gate_y load_stack]
 set x [column load_diode_2 1]
 rect m1 [finger load_diode_2 0] [expr {$bar_y - 0.115}] [expr {$x + 0.115}] [expr {$bar_y + 0.115}]
-rect m1 [expr {$x - 0.115}] [expr {$load_base + 9.9}] [expr {$x + 0.115}] [expr {$bar_y + 0.115}]
-set mirror_y [expr {$bar_y + 0.1}]
-via1 [finger load_stack 0] $mirror_y
-track $mirror_y [finger load_stack 0] $riser_mirror
+rect m1 [expr {$x - 0.115}] [expr {[top load_diode_2] - 0.1}] [expr {$x + 0.115}] [expr {$bar_y + 0.115}]
 
-drop [column load_stack 0] $load_base $pmos_above(load_d)
-drop [column load_diode_2 0] $load_base $pmos_above(load_d)
-track $pmos_above(load_d) [column load_stack 0] [column load_diode_2 0]
-drop [column load_stack 1] $load_base $pmos_above(vdda)
-track $pmos_above(vdda) [expr {$ring_p_left + 0.3}] [column load_stack 1]
-via1 [expr {$ring_p_left + 0.3}] $pmos_above(vdda)
-drop [column load_stack 3] $load_base $pmos_above(out1)
-track $pmos_above(out1) $riser_out1 [column load_stack 3] $riser_out1_local
-
-# risers of the right column, the ports among them running up to the top edge
-riser $riser_tail $row_y(lower) $pmos_below(1) $row_y(upper)
-riser $riser_out1 $cascode_y(out1) $zero_top $pmos_above(out1)
-riser $riser_mirror $cascode_y(mirror) $mirror_y
-riser $riser_vcn $cascode_y(vcn) $nmos_below(2) $pmos_below(2)
-riser $riser_out1_local $pmos_below(1) $pmos_above(out1)
-riser $riser_en_b $nmos_below(0) $nmos_above(0) $pmos_below(2) $pmos_above(en_b)
-riser $riser_en $nmos_above(1) $pmos_above(en)
-riser $riser_vbn $nmos_above(0)
-riser $riser_vbp $pmos_above(vbp)
-riser $riser_out $nmos_below(1) $pmos_below(0)
-rect m3 [expr {$riser_out - 0.2}] [expr {$cap_y + 39.5}] [expr {$riser_out + 0.2}] $nmos_below(1)
-foreach {x y} [list $inp_x $inp_y $inn_x $inn_y $riser_en $nmos_above(1) $riser_vbn $nmos_above(0) $riser_vbp $pmos_above(vbp)] {
-    rect m3 [expr {$x - 0.2}] $y [expr {$x + 0.2}] $top_edge
+# vdda guard above the bar, between the dummies, so that the mirror node faces neither the substrate nor the plate above
+rect m1 [column load_dummy_left 0] [expr {$bar_y + 0.255}] [column load_dummy_right 1] [expr {$bar_y + 0.555}]
+foreach name {load_dummy_left load_dummy_right} {
+    rect m1 [expr {[column $name 0] - 0.115}] $bar_y [expr {[column $name 1] + 0.115}] [expr {$bar_y + 0.555}]
 }
-rect m3 [expr {$cap_x + 40.0}] [expr {$cap_y - 2.0}] $ring_p_right [expr {$cap_y + 2.0}]
+
+# m2 tracks through the row: out1 lowest, on to the zero resistor, then load_d and mirror
+set load_y(out1) [expr {$load_base + 1.4}]
+set load_y(load_d) [expr {$load_base + 3.4}]
+set load_y(mirror) [expr {$load_base + 5.4}]
+foreach {name k net} {load_stack 3 out1 load_stack 0 load_d load_diode_2 0 load_d load_diode_2 1 mirror} {
+    via1 [column $name $k] $load_y($net)
+}
+track $load_y(load_d) [column load_stack 0] [column load_diode_2 0]
+track $load_y(mirror) $riser_mirror [column load_diode_2 1]
+
+# miller capacitor in the top right corner, zero resistor beside it
+set cap_x [expr {$right_edge - 40.43}]
+set cap_y [expr {$top_edge - 39.7}]
+place [generate sky130_fd_pr__cap_mim_m3_1 w 79 l 79 wmax 0 lmax 0] miller $cap_x $cap_y
+set zero_x 49.3
+place [generate sky130_fd_pr__res_high_po_0p69 l 60 guard 0] zero $zero_x $cap_y
+set zero_top [expr {$cap_y + 31.0}]
+set zero_bottom [expr {$cap_y - 31.0}]
+set comp_x 51.8
+track $load_y(out1) $zero_x [column load_stack 3]
+rect m2 [expr {$zero_x - 0.2}] $load_y(out1) [expr {$zero_x + 0.2}] $zero_bottom
+via1 $zero_x $zero_bottom
+via1 $zero_x $zero_top
+track $zero_top $zero_x $comp_x
+via2 $comp_x $zero_top
+via3 $comp_x $zero_top
+rect m4 [expr {$comp_x - 0.25}] [expr {$zero_top - 0.5}] [expr {$cap_x - 39.0}] [expr {$zero_top + 0.5}]
+
+# risers of the right column; out runs on into the capacitor's bottom plate
+riser $riser_mirror 53.5 $load_y(mirror)
+riser $riser_out1 22.0 $upper_below(out1) $upper_above(out1) $load_y(out1)
+riser $riser_vcn [expr {[gate_y cascode_n] + 0.13}] [expr {[gate_y cascode_diode_1] + 0.13}] $nmos_below(0) $lower_below(2)
+riser $riser_out $nmos_below(1) $upper_below(out)
+rect m3 [expr {$riser_out - 0.2}] $upper_below(out) [expr {$riser_out + 0.2}] [expr {$cap_y - 39.3}]
+riser $riser_en_b $nmos_below(0) $nmos_above(en_b) $lower_above(en_b) $upper_below(out)
+riser $riser_en $nmos_above(en) $upper_above(en)
+foreach y [list $nmos_above(vbn) $nmos_above(en) $lower_above(vbp)] {
+    via2 $pin_x $y
+    rect m3 [expr {$pin_x - 0.2}] [expr {$y - 0.2}] $right_edge [expr {$y + 0.2}]
+}
+rect m3 [expr {$right_edge - 1.0}] [expr {$cap_y - 2.0}] $right_edge [expr {$cap_y + 2.0}]
+rect m1 $pmos_right [expr {$pmos_bottom + 0.6}] $right_edge $load_tap
+
+# the rings' implants set the outline 0.185 below the metal, so the bottom pins reach down to it
+set bottom_edge -0.185
+rect m1 [expr {$cascode_left + 1.0}] $bottom_edge [expr {$cascode_right - 1.0}] 0.6
+foreach x [list $inp_x $inn_x] {
+    rect m3 [expr {$x - 0.2}] $bottom_edge [expr {$x + 0.2}] 0.5
+}
 
 paint_vias
 
 # ports
-set pin_low [expr {$top_edge - 0.5}]
-foreach {name x} [list inp $inp_x inn $inn_x vbn $riser_vbn vbp $riser_vbp en $riser_en] {
-    pin $name metal3 [expr {$x - 0.2}] $pin_low [expr {$x + 0.2}] $top_edge
+pin vdda metal1 [expr {$pmos_right - 0.6}] [expr {$pmos_bottom + 1.0}] $right_edge [expr {$load_tap - 1.0}]
+pin vss metal1 [expr {$cascode_left + 1.0}] $bottom_edge [expr {$cascode_right - 1.0}] 0.6
+pin inp metal3 [expr {$inp_x - 0.2}] $bottom_edge [expr {$inp_x + 0.2}] 0.5
+pin inn metal3 [expr {$inn_x - 0.2}] $bottom_edge [expr {$inn_x + 0.2}] 0.5
+pin out metal3 [expr {$right_edge - 1.0}] [expr {$cap_y - 2.0}] $right_edge [expr {$cap_y + 2.0}]
+foreach {name y} [list vbp $lower_above(vbp) vbn $nmos_above(vbn) en $nmos_above(en)] {
+    pin $name metal3 [expr {$right_edge - 0.5}] [expr {$y - 0.2}] $right_edge [expr {$y + 0.2}]
 }
-pin out metal3 [expr {$ring_p_right - 1.0}] [expr {$cap_y - 2.0}] $ring_p_right [expr {$cap_y + 2.0}]
-pin vdda metal1 [expr {$ring_p_right - 0.6}] [expr {$ring_p_bottom + 1.0}] $ring_p_right [expr {$ring_p_top - 1.0}]
-pin vss metal1 [expr {$cascode_ring_left + 1.0}] 0 [expr {$cascode_ring_right - 1.0}] 0.6
 
 select top cell
 gds write maeref_error_amp.gds

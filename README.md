@@ -103,7 +103,7 @@ Each leaf is placed from the kit's Magic device generators and wired by coordina
 | maeref_resistors | 23222 | 7 rows of 25 units of two strips each, with a dummy strip at both ends of every row. R1 takes two columns mirrored about the centre and crosses between them under the lowest row on stacked metal1 to metal3, the string's foot fractions the middle row, and the string's centroid lies within 0.03 um of R1's |
 | maeref_mirror | 9239 | one row of M1 to M3 fingers paired on shared drains as a b c c b a, a dummy at each end, MC1 to MC3 beside it between dummies, in an n-tap guard ring |
 | maeref_boost_amp | 2097 | input pair as inp inn inn inp and loads as A B over B A, with dummies at the row ends, fold sources common-centroid, and the 1 pF MIM beside them |
-| maeref_error_amp | 58803 | the input pair as a cross-quad of W75 L20 fingers with dummies, the fold sinks and replica interleaved in one resistor array about a shared centre, the loads common-centroid, the 12.5 pF Miller MIM and its zero resistor |
+| maeref_error_amp | 34626 | the fold sinks and replica interleaved in one resistor array about a shared centre along the left side, the input pair as a cross-quad of W75 L20 fingers with dummies beside it, the fold cascodes crossed on a diagonal, the loads common-centroid in a band across the top, and the 12.5 pF Miller MIM with its zero resistor in the top right corner |
 | maeref_bias | 4946 | a PMOS row with the mirror pair side by side on one source, two NMOS rows above it, one of them the beta multiplier's diode and four ratio units as dummy a b diode c d dummy, and the 26 degeneration and vxref strips in one array with the two degeneration strips in the middle and dummies at both ends |
 | maeref_startup | 1326 | the six long kick reference devices folded into two rows of three on shared diffusion above a sense row, all in one n-well, and the NMOS in one row in a p-tap ring |
 | maeref_trim_mux | 542 | the 30 switches as 15 two-finger devices in four columns, one a tree level, the taps entering on metal2 from the left, the selects on metal3 to the top, and vref leaving to the right between two vss shields |
