@@ -8,7 +8,7 @@ LEAVES := maeref_pnp_array maeref_resistors maeref_mirror maeref_boost_amp maere
     maeref_bias maeref_startup maeref_trim_mux maeref_level_shifter maeref_vccd_detect
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-.PHONY: all typical test unit signoff pending resistors layout crossings mismatch mismatch-share compare-mirror layout-png datasheet flow model-records clean
+.PHONY: all typical test unit signoff pending resistors layout floorplan crossings mismatch mismatch-share compare-mirror layout-png datasheet flow model-records clean
 
 all: typical
 
@@ -105,6 +105,14 @@ model-records: layout
 	tclsh bench/model_records.tcl build/model_records/signoff build/model_records "make model-records" \
 	    > build/model_records/model_records.rst
 	mv build/model_records/model_records.rst doc/model_records.rst
+
+# the macro's floorplan to scale: the leaves that make layout built, placed without wiring, with the
+# straps and the pins, rendered into doc/floorplan.png
+floorplan: layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/floorplan.tcl < /dev/null > floorplan.log 2>&1 || (cat floorplan.log; exit 1)
+	@test -s build/layout/maeref_floorplan.gds || (cat build/layout/floorplan.log; echo "floorplan: no GDS"; exit 1)
+	klayout -zz -r layout/render.py -rd gds=build/layout/maeref_floorplan.gds -rd png=doc/floorplan.png \
+	    -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # pictures of the drawn leaves for the docs, rendered from the built GDS
 layout-png: layout

@@ -412,3 +412,23 @@ Error amplifier compacted
 The first layout of the error amplifier took 58,803 um2, more than half of it empty. It now takes 34,626 um2 (135.5 by 255.6 um) with the same devices: the resistor array of fold sinks and replica keeps the full height at the left, the cross-quad input pair stands beside it, a right column holds the fold cascodes and diodes (crossed in two rows so that the cascodes sit on a diagonal) and the small devices, one band of common-centroid loads runs across the top of both, and the Miller MIM sits in the top right corner. The two end dummies of the old cascode row, which the schematic never had, were left out.
 
 The first compact version met every row but lost about 5 dB of PSRR at 10 kHz (52.4, 49.0 and 55.4 dB at tt, ss_cold and ff_hot in the whole circuit with every leaf extracted). Removing the extracted capacitances of the psrr deck one group at a time showed that the figure depends almost wholly on the balance between the capacitance to ground of the first stage's output (out1) and that of the mirror node: it falls by about 0.3 dB for each fF that the mirror node carries beyond out1, while couplings to vdda barely matter. Both cascodes now put their drains beside the middle tap, out1 leaves from the lower cascode row, and a vdda guard runs above the loads' gate bar, which brought PSRR back to within 0.4 to 0.7 dB of the first layout (56.8, 52.6 and 60.5 dB against 57.3, 53.0 and 61.1 dB, ``signoff sim signoff/maeref.toml psrr`` at each corner, 2026-12-25). Taking inp and inn down to the bottom edge first put each riser over the other input's gate, which raised the coupling between them from 2 to 21 fF; swapping the risers brought it to 2.3 fF. The schematic alone gives 54.6 dB at tt with no wiring at all, so the PSRR margin is set by fF-level wiring at two nodes, and the macro's wiring near them needs the same care.
+
+Floorplan of the macro
+----------------------
+
+The floorplan comes before the macro's wiring. ``make floorplan`` places the leaves that ``make layout`` built, without wiring, with the supply straps and the pins, and renders doc/floorplan.png to scale (layout/floorplan.tcl). The outline is 328 by 343 um, 0.1125 mm2 against the 0.12 mm2 budget, and the leaves fill 80,109 um2 of it (71%).
+
+.. figure:: floorplan.png
+
+   The floorplan: the mirror across the top, the boost amplifiers in the channel under it, the pnp array and the resistor array in the core band, the error amplifier, the bias generator and the control column in the bottom band.
+
+The mirror's 320 um row sets the width, and the error amplifier's 240 um resistor strips set its long side, so the amplifier lies on its side in the bottom band. The bands, from the top:
+
+- The mirror, turned end for end so that its leg and drain pins sit at the left end and its gate pins face down into the channel.
+- A channel 36 um high that holds both boost amplifiers under the mirror's cascode gates (their outputs face up), the three legs down the left side to the core, and the resistor array's sixteen taps across to the trim mux.
+- The core band: the pnp array, turned so that e1 and e2 face the channel, directly under the mirror's leg end, the resistor array beside it with its pins on the top edge, and the trim mux to the right of the taps. vref leaves on metal3 at the right edge.
+- The bottom band: the error amplifier on its side and flipped, so that its inputs face the left side, where the Kelvin senses come down from Q1's emitter and R1's top, and its output and MIM face the core band; then the bias generator, and the column of the five level shifters (abutted), the vccd detector and the start-up at the right. en and trim3 to trim0 are metal3 pins at the bottom edge under the level shifters.
+
+The straps are metal4 across the whole width and clear of the three MIM capacitors: vdda over the mirror, vss over the resistor array, and vccd along the bottom edge over the error amplifier's outer resistor strips. The vccd strap and the control pins stay more than 60 um from the error amplifier's inputs, and the level shifters more than 100 um from its output (pgate), the legs and vref. A vccd strap across the middle of the macro would pass over the mirror's gate bus, the resistor array or the error amplifier's fold nodes.
+
+The wiring, the Kelvin senses, the vss shields of vref, the core's own vss return, the substrate ring and the pins' ports are not drawn yet, so the floorplan is no macro and has no configuration. The region right of the resistor array (about 100 by 100 um) is empty in this plan and can take the bias generator or the start-up if the channel needs room.
