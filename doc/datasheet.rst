@@ -108,6 +108,8 @@ The corners are tt (tt, 3.3 V, 27 C, vccd 1.8 V), ss_cold (ss, 3.0 V, -40 C, res
 - datasheet: ``make datasheet`` of 2026-12-25 on the same commit, the benches of bench/datasheet.toml on the same netlists;
 - model: the real-number model with the parameters of its bench at each corner.
 
+The error amplifier's layout was compacted after these runs. In the sign-off run that .ci/run made on a clean clone of commit cf8866a, PSRR at 10 kHz is 52.6, 56.8 and 60.5 dB at ss_cold, tt and ff_hot, 0.4 to 0.7 dB under the figures below, the noise rises by 0.3 uV rms, and no other row of the table moves by more than 0.1 of its unit, except the untrimmed sigma of its 30 samples (4.10 mV), which are other draws once the extracted devices are reordered.
+
 .. list-table::
    :header-rows: 1
    :widths: 30 22 9 9 9 8 13

@@ -411,7 +411,7 @@ Error amplifier compacted
 
 The first layout of the error amplifier took 58,803 um2, more than half of it empty. It now takes 34,626 um2 (135.5 by 255.6 um) with the same devices: the resistor array of fold sinks and replica keeps the full height at the left, the cross-quad input pair stands beside it, a right column holds the fold cascodes and diodes (crossed in two rows so that the cascodes sit on a diagonal) and the small devices, one band of common-centroid loads runs across the top of both, and the Miller MIM sits in the top right corner. The two end dummies of the old cascode row, which the schematic never had, were left out.
 
-The first compact version met every row but lost about 5 dB of PSRR at 10 kHz (52.4, 49.0 and 55.4 dB at tt, ss_cold and ff_hot in the whole circuit with every leaf extracted). Removing the extracted capacitances of the psrr deck one group at a time showed that the figure depends almost wholly on the balance between the capacitance to ground of the first stage's output (out1) and that of the mirror node: it falls by about 0.3 dB for each fF that the mirror node carries beyond out1, while couplings to vdda barely matter. Both cascodes now put their drains beside the middle tap, out1 leaves from the lower cascode row, and a vdda guard runs above the loads' gate bar, which brought PSRR back to within 0.4 to 0.7 dB of the first layout (56.8, 52.6 and 60.5 dB against 57.3, 53.0 and 61.1 dB, ``signoff sim signoff/maeref.toml psrr`` at each corner, 2026-12-25). Taking inp and inn down to the bottom edge first put each riser over the other input's gate, which raised the coupling between them from 2 to 21 fF; swapping the risers brought it to 2.3 fF. The schematic alone gives 54.6 dB at tt with no wiring at all, so the PSRR margin is set by fF-level wiring at two nodes, and the macro's wiring near them needs the same care.
+The first compact version met every row but lost about 5 dB of PSRR at 10 kHz (52.4, 49.0 and 55.4 dB at tt, ss_cold and ff_hot in the whole circuit with every leaf extracted). Removing the extracted capacitances of the psrr deck one group at a time showed that the figure depends almost wholly on the balance between the capacitance to ground of the first stage's output (out1) and that of the mirror node: it falls by about 0.3 dB for each fF that the mirror node carries beyond out1, while couplings to vdda barely matter. Both cascodes now put their drains beside the middle tap, out1 leaves from the lower cascode row, and a vdda guard runs above the loads' gate bar, which brought PSRR back to within 0.4 to 0.7 dB of the first layout (56.8, 52.6 and 60.5 dB at tt, ss_cold and ff_hot in the .ci/run on a clean clone of cf8866a, against 57.3, 53.0 and 61.1 dB in the one on f039b61). Taking inp and inn down to the bottom edge first put each riser over the other input's gate, which raised the coupling between them from 2 to 21 fF; swapping the risers brought it to 2.3 fF. The schematic alone gives 54.6 dB at tt with no wiring at all, so the PSRR margin is set by fF-level wiring at two nodes, and the macro's wiring near them needs the same care.
 
 Floorplan of the macro
 ----------------------

@@ -40,7 +40,7 @@ maeref_ctrl (rtl/maeref_ctrl.sv) is the digital side, synthesised for sky130hd i
 
 ## Results
 
-Every leaf is drawn (see Layout below). Each figure in the first table comes from the run `signoff run signoff/maeref.toml` of 2026-12-25 that .ci/run made on a clean clone of commit f039b61 (SIGNOFF PASS, the three planted faults of this configuration caught), in which all ten leaves are simulated from their extracted layouts (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 125 C, low). The trim target VT27 is 1.22953 V, fixed from the tc bench at tt (see the design notes).
+Every leaf is drawn (see Layout below). Each figure in the first table comes from the run `signoff run signoff/maeref.toml` of 2026-12-25 that .ci/run made on a clean clone of commit cf8866a (SIGNOFF PASS, the three planted faults of this configuration caught), in which all ten leaves are simulated from their extracted layouts (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 125 C, low). The trim target VT27 is 1.22953 V, fixed from the tc bench at tt (see the design notes).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -50,13 +50,13 @@ Every leaf is drawn (see Layout below). Each figure in the first table comes fro
 | trim_step_mv | at most 4.0 mV | 3.889 | 3.888 | 3.891 | met |
 | trim_cover_mv | at least 30 mV | 31.11 | 31.10 | 31.12 | met |
 | vref_typical_v, code 0000 | 1.15 to 1.25 V | 1.2312 | | | met |
-| vref_sigma_mv, 30 samples | at most 8 mV | 4.93 | | | met |
+| vref_sigma_mv, 30 samples | at most 8 mV | 4.10 | | | met |
 | line_mv, 3.0 to 3.6 V | at most 1.0 mV | 0.035 | 0.031 | 0.069 | met |
-| psrr_db at 10 kHz | at least 45 dB | 57.3 | 53.0 | 61.1 | met |
+| psrr_db at 10 kHz | at least 45 dB | 56.8 | 52.6 | 60.5 | met |
 | idd_ua | at most 60 uA | 32.0 | | | met |
-| startup_us, 10 us ramp | at most 50 us | 18.9 | 29.7 | 11.2 | met |
+| startup_us, 10 us ramp | at most 50 us | 18.9 | 29.7 | 11.3 | met |
 | startup_us, 1 ms ramp | at most 50 us | 0.0 | 0.0 | 0.0 | met |
-| pm_error_deg | at least 50 deg | 81.3 | 82.7 | 79.6 | met |
+| pm_error_deg | at least 50 deg | 81.2 | 82.6 | 79.6 | met |
 | pm_boost_core_deg | at least 50 deg | 79.6 | 81.3 | 77.7 | met |
 | pm_boost_output_deg | at least 50 deg | 82.8 | 84.2 | 81.1 | met |
 | noise_uvrms, 10 Hz to 100 kHz (stretch) | at most 100 uV | 168 | 164 | 173 | missed |
@@ -78,7 +78,7 @@ Each drawn leaf also has a configuration of its own, signoff/LEAF.toml, which ch
 | maeref_resistors | trim_step_mv | at most 4.0 mV | 3.889 | 3.888 | 3.891 | clean, match, done | SIGNOFF PASS |
 | maeref_mirror | line_mv | at most 1.0 mV | 0.040 | 0.029 | 0.068 | clean, match, done | SIGNOFF PASS |
 | maeref_boost_amp | pm_boost_core_deg | at least 50 deg | 79.4 | 81.3 | 77.4 | clean, match, done | SIGNOFF PASS |
-| maeref_error_amp | pm_error_deg | at least 50 deg | 81.3 | 82.7 | 79.7 | clean, match, done | SIGNOFF PASS |
+| maeref_error_amp | pm_error_deg | at least 50 deg | 81.3 | 82.7 | 79.6 | clean, match, done | SIGNOFF PASS |
 | maeref_bias | startup_us, 10 us and 1 ms ramps | at most 50 us | 16.9, 0.0 | 26.6, 0.0 | 10.0, 0.0 | clean, match, done | SIGNOFF PASS |
 | maeref_startup | startup_us, 10 us and 1 ms ramps | at most 50 us | 17.1, 0.0 | 26.7, 0.0 | 10.2, 0.0 | clean, match, done | SIGNOFF PASS |
 | maeref_trim_mux | trim_step_mv | at most 4.0 mV | 3.889 | 3.888 | 3.891 | clean, match, done | SIGNOFF PASS |
