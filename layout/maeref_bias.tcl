@@ -44,22 +44,6 @@ proc ring {kind x1 y1 x2 y2} {
     tap_rect $kind $x2 [expr {$y1 - $width}] [expr {$x2 + $width}] [expr {$y2 + $width}]
 }
 
-# a MOS placed by its centre x and the bottom of its diffusion, gate contacts on top
-# The generator centres the device 0.18 (pfet) or 0.155 (nfet) above the diffusion's centre
-# when the lower contact is left out, and its gate contact 0.32 or 0.275 above the diffusion.
-proc mos {name polarity x bottom w l {nf 1}} {
-    set def [generate sky130_fd_pr__${polarity}fet_g5v0d10v5 w $w l $l nf $nf guard 0 topc 1 botc 0]
-    set shift [expr {$polarity eq "p" ? 0.18 : 0.155}]
-    set contact [expr {$polarity eq "p" ? 0.32 : 0.275}]
-    place $def $name $x [expr {$bottom + $w / 2.0 + $shift}]
-    set ::mos($name) [dict create x $x nf $nf l $l pitch [expr {$l + 0.29}] \
-        bottom $bottom top [expr {$bottom + $w}] contact $contact]
-}
-
-proc gate_y {name} {
-    expr {[top $name] + [dict get $::mos($name) contact]}
-}
-
 # m1 over the gate contacts from the first finger of one device to the last of another
 proc gate_bar {name {last_name ""}} {
     if {$last_name eq ""} {

@@ -39,26 +39,9 @@ proc lift {x from to} {
     via1 $x $to
 }
 
-# a MOS placed by its centre x and the bottom of its diffusion, gate contacts on top
-# The generator centres the gate contact 0.32 above a pfet's diffusion and 0.275 above an nfet's.
-proc mos {name polarity x bottom w l {nf 1}} {
-    set def [generate sky130_fd_pr__${polarity}fet_g5v0d10v5 w $w l $l nf $nf guard 0 topc 1 botc 0]
-    set shift [expr {$polarity eq "p" ? 0.18 : 0.155}]
-    box 0 0 0 0
-    getcell $def child 0 0 parent [grid $x]um [grid [expr {$bottom + $w / 2.0 + $shift}]]um
-    identify $name
-    set contact [expr {$polarity eq "p" ? 0.32 : 0.275}]
-    set ::mos($name) [dict create x $x nf $nf l $l pitch [expr {$l + 0.29}] \
-        bottom $bottom top [expr {$bottom + $w}] gate [expr {$bottom + $w + $contact}]]
-}
-
 proc middle {name} {
     set m $::mos($name)
     expr {([dict get $m bottom] + [dict get $m top]) / 2.0}
-}
-
-proc gate_y {name} {
-    dict get $::mos($name) gate
 }
 
 # m1 over the gate contacts from the first finger of one device to the last of another

@@ -49,3 +49,25 @@ proc bottom {name} {
 proc top {name} {
     dict get $::mos($name) top
 }
+
+# a MOS placed by its centre x and the bottom of its diffusion, gate contacts on top, or on both sides
+# Columns sit l + 0.29 apart. The generator centres the gate contact 0.32 past a pfet's diffusion
+# and 0.275 past an nfet's, and shifts the device down when the lower contact is left out.
+proc mos {name polarity x bottom w l {nf 1} {both 0}} {
+    set def [generate sky130_fd_pr__${polarity}fet_g5v0d10v5 w $w l $l nf $nf guard 0 topc 1 botc $both]
+    set contact [expr {$polarity eq "p" ? 0.32 : 0.275}]
+    set shift [expr {$both ? 0.0 : ($polarity eq "p" ? 0.18 : 0.155)}]
+    place $def $name $x [expr {$bottom + $w / 2.0 + $shift}]
+    set ::mos($name) [dict create x $x nf $nf l $l pitch [expr {$l + 0.29}] \
+        bottom $bottom top [expr {$bottom + $w}] contact $contact]
+}
+
+# centre of the upper or lower gate contact strip, whose m1 is 0.23 high
+proc gate_y {name {side top}} {
+    set contact [dict get $::mos($name) contact]
+    if {$side eq "top"} {
+        expr {[top $name] + $contact}
+    } else {
+        expr {[bottom $name] - $contact}
+    }
+}
