@@ -36,8 +36,23 @@ unit:
 flow:
 	tclsh flow/run_flow.tcl
 
-# each leaf's script draws it in build/layout and writes LEAF.gds there
-layout: $(LEAVES:%=build/layout/%.gds)
+# each leaf's script draws it in build/layout and writes LEAF.gds there, and the macro's script then
+# places and wires the leaves just built
+layout: $(LEAVES:%=build/layout/%.gds) build/layout/maeref.gds build/layout/maeref.lef build/layout/maeref.v
+
+build/layout/maeref.gds: layout/maeref.tcl layout/placement.tcl layout/common.tcl $(LEAVES:%=build/layout/%.gds)
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/maeref.tcl < /dev/null > maeref.log 2>&1 || (cat maeref.log; exit 1)
+	@test -s $@ || (cat build/layout/maeref.log; echo "layout: maeref wrote no GDS"; exit 1)
+
+# the macro's abstract and blackbox stub for the chip's place and route, from its GDS
+build/layout/maeref.lef: build/layout/maeref.gds layout/maeref_lef.tcl
+	@rm -f $@
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/maeref_lef.tcl < /dev/null > maeref_lef.log 2>&1 || (cat maeref_lef.log; exit 1)
+	@test -s $@ || (cat build/layout/maeref_lef.log; echo "lef: maeref wrote no LEF"; exit 1)
+
+build/layout/maeref.v: build/layout/maeref.lef layout/maeref_stub.tcl
+	tclsh layout/maeref_stub.tcl $< $@
 
 build/layout/%.gds: layout/%.tcl layout/common.tcl layout/rows.tcl layout/fingers.tcl
 	@mkdir -p build/layout
@@ -106,8 +121,8 @@ model-records: layout
 	    > build/model_records/model_records.rst
 	mv build/model_records/model_records.rst doc/model_records.rst
 
-# the macro's floorplan to scale: the leaves that make layout built, placed without wiring, with the
-# straps and the pins, rendered into doc/floorplan.png
+# the macro's floorplan to scale: the leaves that make layout built, placed as in the macro without
+# wiring, with the straps, rendered into doc/floorplan.png
 floorplan: layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/floorplan.tcl < /dev/null > floorplan.log 2>&1 || (cat floorplan.log; exit 1)
 	@test -s build/layout/maeref_floorplan.gds || (cat build/layout/floorplan.log; echo "floorplan: no GDS"; exit 1)
@@ -116,7 +131,7 @@ floorplan: layout
 
 # pictures of the drawn leaves for the docs, rendered from the built GDS
 layout-png: layout
-	for leaf in $(LEAVES); do \
+	for leaf in $(LEAVES) maeref; do \
 	    klayout -zz -r layout/render.py -rd gds=build/layout/$$leaf.gds -rd png=doc/layout_$$leaf.png \
 	        -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; \
 	done

@@ -448,10 +448,90 @@ The mirror
 
 The boost keeps the leg currents ten times closer than the plain cascode and fifty times closer than the simple mirror, and gives 6.0 dB of margin over the 45 dB PSRR limit at ss_cold where the others keep 1.6 and 0.8 dB. With fingers 20 um long, the TC after trim and the line regulation do not need it. Supplies and temperatures beyond the operating conditions were not run. The full table is in "Boosted mirror against a plain cascode and a simple mirror".
 
+Macro
+-----
+
+maeref is delivered as one hard macro, cell maeref, 328.0 by 362.0 um (0.1187 mm2), built from source by ``make layout``: build/layout/maeref.gds, its abstract build/layout/maeref.lef and a Verilog blackbox stub build/layout/maeref.v whose ports follow the LEF's order. The origin is the lower left corner of the outline.
+
+.. figure:: layout_maeref.png
+
+   The macro, with the vss and vdda straps over the mirror at the top and the vccd strap along the bottom edge.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - layer
+     - position (um)
+     - use
+   * - vdda
+     - metal4
+     - strap across the full width, y 352.0 to 360.0
+     - power
+   * - vccd
+     - metal4
+     - strap across the full width, y 0.0 to 5.0
+     - power
+   * - vss
+     - metal4
+     - strap across the full width, y 341.0 to 349.0
+     - ground
+   * - en
+     - metal3
+     - bottom edge, x 300.0 to 300.6
+     - input
+   * - trim3
+     - metal3
+     - bottom edge, x 298.5 to 299.1
+     - input
+   * - trim2
+     - metal3
+     - bottom edge, x 297.0 to 297.6
+     - input
+   * - trim1
+     - metal3
+     - bottom edge, x 295.5 to 296.1
+     - input
+   * - trim0
+     - metal3
+     - bottom edge, x 294.0 to 294.6
+     - input
+   * - vref
+     - metal3
+     - left edge, y 261.085 to 261.485
+     - output
+
+The control pins sit in the bottom right corner, which should face the chip's logic, and vref leaves at the left edge. vref is shielded by vss inside the macro and should be routed on to its load the same way, away from digital lines.
+
+The abstract obstructs li1, metal1 and metal2 over the whole outline, metal3 everywhere except the signal pins with 0.4 um around them, and metal4 everywhere except the three straps with 0.4 um around them. Metal5 is obstructed over the MIM capacitors, each with 2 um around its plates, and over the core:
+
+.. list-table::
+   :header-rows: 1
+
+   * - metal5 obstruction
+     - x (um)
+     - y (um)
+   * - core: the pnp array and the resistor array
+     - 39.0 to 217.1
+     - 152.0 to 322.1
+   * - the error amplifier's 12.5 pF MIM
+     - 178.2 to 261.2
+     - 56.8 to 139.8
+   * - boost_core's 1 pF MIM
+     - 269.1 to 295.1
+     - 165.4 to 191.4
+   * - boost_output's 1 pF MIM
+     - 269.1 to 295.1
+     - 201.0 to 227.0
+
+The script that writes the abstract (layout/maeref_lef.tcl) finds these areas in the layout itself, from the placed core cells and the MIMs' capm shapes.
+
+Power grid. Each strap joins the macro's own wiring at exactly one field of vias, so the chip's grid may tie to a strap anywhere along its length and as often as it likes without its current flowing in the macro's returns. The usual connection is a metal5 stripe laid along each strap with via4 arrays, or metal4 at the straps' ends on the left and right edges. No chip supply may cross the macro on metal1 to metal4, and none on metal5 over the obstructed areas, since a digital supply over the MIM capacitors would couple into the amplifiers' compensation nodes and one over the core into the senses.
+
 Layout
 ------
 
-Every leaf is drawn in Magic from the kit's device generators, each by one script in layout/, and passes DRC in KLayout and Magic and LVS in Netgen (the leaf configurations' runs in the same .ci/run). The leaves are not yet assembled into one macro.
+Every leaf is drawn in Magic from the kit's device generators, each by one script in layout/, and passes DRC in KLayout and Magic and LVS in Netgen (the leaf configurations' runs in the same .ci/run). layout/maeref.tcl places and wires them into the macro above.
 
 .. list-table::
    :header-rows: 1

@@ -335,7 +335,7 @@ Every single path is under 0.68 ohm except four, and none of those four does har
 - Q3's base sits 36 uV above the vss pin and adds to VREF directly. The drop follows the leg current, which is PTAT, so the trim removes it except for the metal's temperature coefficient, about 19 uV over the whole range (0.1 ppm/C).
 - The mirror's vdda ring drops up to about 0.7 mV between the ends of the row, but the fingers of every leg stand at mirrored places (a b c c b a). VREF moves with 0.48 eA + eC - 1.48 eB, whose weights add to zero, so a drop common to the legs or linear along the row cancels. What is left is the drop's curvature (lambda r / 2 = 7.3e-9 V/um2) times the legs' weighted mean squared distance from the centre (0.48 x 10702 + 824 - 1.48 x 4121 = -138 um2), 1.0 uV between the legs' sources, which with gm/Id of about 6 /V is about 3.5 uV at VREF.
 
-The error amplifier, the boost amplifiers and the bias generator carry no leg current. The start-up's leg clears are off while the reference runs. The wiring between the leaves (leg_a and leg_b from the mirror to the core, the sense wires, the string foot to Q3 and the core's vss return) is drawn with the macro.
+The error amplifier, the boost amplifiers and the bias generator carry no leg current. The start-up's leg clears are off while the reference runs. The paths between the leaves are in the macro's table below.
 
 The other five leaves
 ---------------------
@@ -413,22 +413,61 @@ The first layout of the error amplifier took 58,803 um2, more than half of it em
 
 The first compact version met every row but lost about 5 dB of PSRR at 10 kHz (52.4, 49.0 and 55.4 dB at tt, ss_cold and ff_hot in the whole circuit with every leaf extracted). Removing the extracted capacitances of the psrr deck one group at a time showed that the figure depends almost wholly on the balance between the capacitance to ground of the first stage's output (out1) and that of the mirror node: it falls by about 0.3 dB for each fF that the mirror node carries beyond out1, while couplings to vdda barely matter. Both cascodes now put their drains beside the middle tap, out1 leaves from the lower cascode row, and a vdda guard runs above the loads' gate bar, which brought PSRR back to within 0.4 to 0.7 dB of the first layout (56.8, 52.6 and 60.5 dB at tt, ss_cold and ff_hot in the .ci/run on a clean clone of cf8866a, against 57.3, 53.0 and 61.1 dB in the one on f039b61). Taking inp and inn down to the bottom edge first put each riser over the other input's gate, which raised the coupling between them from 2 to 21 fF; swapping the risers brought it to 2.3 fF. The schematic alone gives 54.6 dB at tt with no wiring at all, so the PSRR margin is set by fF-level wiring at two nodes, and the macro's wiring near them needs the same care.
 
-Floorplan of the macro
-----------------------
+The macro
+---------
 
-The floorplan comes before the macro's wiring. ``make floorplan`` places the leaves that ``make layout`` built, without wiring, with the supply straps and the pins, and renders doc/floorplan.png to scale (layout/floorplan.tcl). The outline is 328 by 343 um, 0.1125 mm2 against the 0.12 mm2 budget, and the leaves fill 80,109 um2 of it (71%).
+layout/maeref.tcl places the ten leaves that ``make layout`` has just built, each written by its own Magic process, and wires them by coordinates. The placements and the straps are in layout/placement.tcl, which ``make floorplan`` also uses to draw the leaves without wiring (doc/floorplan.png). The outline is 328 by 362 um, 0.1187 mm2 against the 0.12 mm2 budget.
 
-.. figure:: floorplan.png
+.. figure:: layout_maeref.png
 
-   The floorplan: the mirror across the top, the boost amplifiers in the channel under it, the pnp array and the resistor array in the core band, the error amplifier, the bias generator and the control column in the bottom band.
+   The macro: the mirror across the top under the vss and vdda straps, the resistor array with the pnp array on its top edge, the trim mux at its left end and the two boost amplifiers at its right, and the error amplifier, the bias generator and the control column along the bottom.
 
-The mirror's 320 um row sets the width, and the error amplifier's 240 um resistor strips set its long side, so the amplifier lies on its side in the bottom band. The bands, from the top:
+The bands, from the top:
 
-- The mirror, turned end for end so that its leg and drain pins sit at the left end and its gate pins face down into the channel.
-- A channel 36 um high that holds both boost amplifiers under the mirror's cascode gates (their outputs face up), the three legs down the left side to the core, and the resistor array's sixteen taps across to the trim mux.
-- The core band: the pnp array, turned so that e1 and e2 face the channel, directly under the mirror's leg end, the resistor array beside it with its pins on the top edge, and the trim mux to the right of the taps. vref leaves on metal3 at the right edge.
-- The bottom band: the error amplifier on its side and flipped, so that its inputs face the left side, where the Kelvin senses come down from Q1's emitter and R1's top, and its output and MIM face the core band; then the bias generator, and the column of the five level shifters (abutted), the vccd detector and the start-up at the right. en and trim3 to trim0 are metal3 pins at the bottom edge under the level shifters.
+- The mirror, turned end for end so that its leg pins sit at the left end and its gate pins face down. It has no metal above metal2, so the vss and vdda straps (metal4) lie over it, and metal3 over it carries leg_a to the core and x_a and x_c to the boost amplifiers, which tap the mirror's own x_a and x_c lines where they run closest.
+- A channel under the mirror with the four gate lines (cas_output, cas_core, en_h and pgate) on metal3, each rising on metal2 into its gate pin.
+- The core band. The pnp array stands on the resistor array's top edge beside R1's foot, so e2 drops onto r1_bottom through a field of 150 via1 cuts, and e3 comes over the top of the pnp array and down onto the string's foot on metal4. The sixteen taps cross a channel on metal3 tracks to the trim mux at the left end and enter it on metal2 columns ordered so that no column crosses another's entry. The two boost amplifiers stand at the right, the lower one upright and the upper one flipped, so that the bias generator's lines reach both from below and their outputs leave west through the gap between them.
+- The bottom band: the error amplifier on its side with its inputs at the left edge, the bias generator turned with its pins up, and the control column of five abutted level shifters, the vccd detector and the start-up. A channel above the band carries the bias lines, en_h, pgate and the two senses on metal3, and every riser between the bands crosses it on metal4.
 
-The straps are metal4 across the whole width and clear of the three MIM capacitors: vdda over the mirror, vss over the resistor array, and vccd along the bottom edge over the error amplifier's outer resistor strips. The vccd strap and the control pins stay more than 60 um from the error amplifier's inputs, and the level shifters more than 100 um from its output (pgate), the legs and vref. A vccd strap across the middle of the macro would pass over the mirror's gate bus, the resistor array or the error amplifier's fold nodes.
+Kelvin senses. inn leaves Q1's emitter riser at its foot, while leg_a enters at its top over Q1's via stack, so the riser between them carries no current. inp leaves the right end of R1's head on its own metal1 stub, while leg_b enters on metal1 at the left end (the resistor array's tap 10 crossing covers R1's head on metal2, so both can only leave it upwards on metal1). Both senses run down over the resistor array on metal4, along the bottom channel and down the left edge to the inputs. The start-up's leg clears join the senses in the channel: they are off while the reference runs, so no leg current flows in a sense.
 
-The wiring, the Kelvin senses, the vss shields of vref, the core's own vss return, the substrate ring and the pins' ports are not drawn yet, so the floorplan is no macro and has no configuration. The region right of the resistor array (about 100 by 100 um) is empty in this plan and can take the bias generator or the start-up if the channel needs room.
+Supplies. Each strap joins the wiring at one field of via3 cuts. The core's vss return (the pnp frame, which carries the three legs' collector currents) runs on its own metal3 and metal4 to the vss joint, and every other leaf's vss reaches the same joint up the right edge from a metal2 bus along the bottom, so the chip's current through the strap flows in neither. vdda enters at the right end of its strap and feeds the mirror, a trunk down the right edge, and a metal2 bus over the error amplifier. vccd enters once, at the foot of the level shifters' rail. A substrate ring on vss runs around the outline, tied to the bottom bus at one point.
+
+Separation. The level shifters, the vccd wiring and the control pins' wiring lie in the bottom right corner, at least 37 um from the start-up's leg and pgate pins and more than 200 um from vref. The eight select lines run on metal4 over the bias generator and the error amplifier's lower half, below its MIM, and up the left side to the mux. vref leaves the mux to the left edge on metal2 and metal3 between vss shields on both layers.
+
+Three things of the first floorplan had to change for the wiring:
+
+- The pnp array stood at the left of the resistor array, 141 um from R1's foot and further from the string's. A run that long stays under 0.68 ohm only at about 10 um of metal3, in a channel 2 um high. The pnp array now stands on the resistor array beside R1's foot, and the trim mux and the boost amplifiers moved out of the channel to its ends.
+- The vss strap across the resistor array cut every metal4 run between the core and the bottom band. It now lies over the mirror beside the vdda strap.
+- The vccd strap and the vss strap both at the bottom edge left the shifters' outputs under metal4, where no via3 could reach them. With vccd alone there, every select line leaves its shifter on a via3.
+
+The outline grew from 343 to 362 um high for the channels. For three of the four bits the select pair reaches the mux in the opposite order to the shifter's outputs, so the western line of those pairs drops under its partner on a metal3 bridge over the bias generator.
+
+The whole macro extracted gives a PSRR at 10 kHz of 52.5 dB at ss_cold (the lowest corner; 52.6 dB with the leaves alone extracted), so the wiring between the leaves moved it by about 0.1 dB. Its figures are in the README.
+
+Leg-current paths between the leaves
+------------------------------------
+
+The paths that the macro adds, at ff_hot and with the same resistances as the table above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - path
+     - drawn as
+     - ohm
+     - drop (uV)
+   * - e2, r1_bottom to the pnp array's e2 bar
+     - 150 via1 cuts under 3.6 um of metal2, 1.6 um to the bar
+     - 0.09
+     - 0.6
+   * - e3, the string's foot to the pnp array's e3 pin
+     - the foot's 0.8 um metal3 riser widened to 9 um with metal4 over it on 2856 via3 cuts, metal4 9 to 14 um wide, 105 via2 and 90 via3 cuts at the pin
+     - 0.52
+     - 3.9
+   * - core vss, the pnp frame to the vss joint, three legs
+     - 97 via1 and 77 via2 cuts along the frame, metal3 14 um wide and 122 um long, metal4 7 um wide, via3 fields
+     - 0.84
+     - 18 (at 22 uA)
+
+e2 is in series with R1 and adds 0.09 ohm to the loop's net metal of 0.80 ohm above. e3 lies in the output leg, after the last tap, so its drop adds to VREF directly, follows the PTAT leg current, and is trimmed out except for the metal's temperature coefficient, about 2 uV over the whole range. The core's vss return carries all three legs, so both senses and Q3 move with it together. It raises VREF by about 18 uV against the vss pin, which the trim takes out except for about 10 uV over the range (0.05 ppm/C). The mirror's leg wires lie outside the senses and cost only headroom, and the senses carry no current.

@@ -168,12 +168,12 @@ The drawn core was read again with the plan for the macro, by hand calculation f
    * - M1
      - With maeref as the one cell of the models configuration, the stability bench would run the leaves as schematics, and no Tian probe can be placed at pgate, cas_core or cas_output inside a flat extracted macro.
      - blocks three rows as judged
-     - signoff/maeref.toml lists all ten leaves with their layouts, so every row except psrr_db on the whole macro is judged with each leaf extracted. The macro's own configuration is taken up with the macro.
-     - the models configuration, every leaf extracted
+     - signoff/maeref.toml lists all ten leaves with their layouts, so every row except psrr_db on the whole macro is judged with each leaf extracted. signoff/maeref_macro.toml judges psrr_db with the whole macro extracted, and the project's own vref_typical_v at tt and startup_us at both ramps on it.
+     - the models configuration, every leaf extracted; the macro's configuration
    * - M2
      - R1's crossing between its columns was 105 squares of metal1, 13.1 ohm in series with R1: VREF 0.62 mV low at 27 C and a tilt of -3.1 ppm/C that no simulation shows. The 1 ohm rule was sized at tt, not at ff_hot.
      - degrades margin
-     - The crossing is stacked metal1, metal2 and metal3, 6.8 um wide, about 0.32 ohm. Every leg-current path inside the leaves was worked through at ff_hot (7.4 uA) against 0.68 ohm, which also found the pnp array's base and collector returning on li alone (144 uV between Q1's and the Q2 units' bases), the string's bridges over R1 (11.5 ohm each) and its riser (21 ohm). Each now has metal on via arrays. The paths between the leaves are taken up with the macro.
+     - The crossing is stacked metal1, metal2 and metal3, 6.8 um wide, about 0.32 ohm. Every leg-current path inside the leaves was worked through at ff_hot (7.4 uA) against 0.68 ohm, which also found the pnp array's base and collector returning on li alone (144 uV between Q1's and the Q2 units' bases), the string's bridges over R1 (11.5 ohm each) and its riser (21 ohm). Each now has metal on via arrays. The macro adds three paths between the leaves: e2 (0.09 ohm), e3 (0.52 ohm) and the core's vss return (0.84 ohm, common to the three legs).
      - the table of hand calculations in the design notes ("Leg-current paths"); DRC and LVS of the two leaves
    * - M3
      - A circuit fault moved into a layout script alone makes the drawn block differ from its schematic, so LVS, not the fault's row, would catch it.
@@ -183,20 +183,21 @@ The drawn core was read again with the plan for the macro, by hand calculation f
    * - M4
      - The plan's 0.10 mm2 cannot be met by the leaves' own areas and the floorplan's arrangement.
      - degrades the plan's own budget
-     - Taken up with the macro: a floorplan to scale first, and at most 0.12 mm2.
+     - The floorplan was drawn to scale first (doc/floorplan.png). The wired macro is 328 by 362 um, 0.1187 mm2.
      - the macro's area in its configuration
    * - M5
      - Three leaf scripts rename their cell and end with gds write and quit, so one Magic session cannot source them into the macro.
      - blocks the macro's build
-     - Taken up with the macro, which reads the GDS that ``make layout`` builds, each leaf in its own Magic process. The five new leaf scripts end the same way.
-     - the layout faults, which must bite with the macro built
+     - layout/maeref.tcl reads the GDS that ``make layout`` builds, each leaf in its own Magic process, and its make rule depends on every leaf's GDS, so a fault's build of build/layout/maeref.gds rebuilds the patched leaf first.
+     - the macro's faults check, in which layout_emitter_open fails the macro's LVS
 
 Planted faults
 --------------
 
-Four faults are planted by the sign-off's faults check in a copy of the project, each from a patch under tests/faults:
+Five faults are planted by the sign-off's faults check in a copy of the project, each from a patch under tests/faults:
 
 - startup_kick_polarity: the kick chain's gates tied to en in place of en_b, so the bias generator is never kicked. The patch makes the same slip in the start-up's schematic and layout script, so LVS of the patched start-up still matches, and its entry rebuilds the start-up's GDS. vref_typical_v fails (VREF -0.27 mV at tt in the faults check of the .ci/run on commit f039b61). In signoff/maeref.toml.
-- layout_emitter_open: one emitter of Q2 left unwired in the pnp array's layout script; lvs fails. In signoff/maeref_pnp_array.toml.
+- layout_emitter_open: one emitter of Q2 left unwired in the pnp array's layout script; lvs fails. In signoff/maeref_pnp_array.toml, and in signoff/maeref_macro.toml, where it is built into the macro.
+- vss_joint_left_out: the via3 field that joins the vss strap to the macro's wiring left out of layout/maeref.tcl, so the strap floats; the macro's lvs fails with the port vss unconnected. In signoff/maeref_macro.toml.
 - r1_unit_shorted: a jumper of R1 in the resistor array's layout script drawn from the wrong head, which shorts one of R1's 14 units. The leg current rises by a thirteenth, and so does the model's string ratio, which the model bench fits from the extracted array. vref_typical_v fails (VREF 1.27253 V at tt, in the faults check of 2026-12-25). In signoff/maeref.toml.
 - ready_one_clock_early: the terminal count of maeref_ctrl's ready counter one short; logic_failures fails (ready rises 499 clocks after en_q, twice). In signoff/maeref.toml.

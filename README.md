@@ -40,7 +40,7 @@ maeref_ctrl (rtl/maeref_ctrl.sv) is the digital side, synthesised for sky130hd i
 
 ## Results
 
-Every leaf is drawn (see Layout below). Each figure in the first table comes from the run `signoff run signoff/maeref.toml` of 2026-12-25 that .ci/run made on a clean clone of commit cf8866a (SIGNOFF PASS, the three planted faults of this configuration caught), in which all ten leaves are simulated from their extracted layouts (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 125 C, low). The trim target VT27 is 1.22953 V, fixed from the tc bench at tt (see the design notes).
+Every leaf is drawn and wired into one macro (see Layout below). Each figure in the first table comes from the run `signoff run signoff/maeref.toml` of 2026-12-25 that .ci/run made on a clean clone of commit cf8866a (SIGNOFF PASS, the three planted faults of this configuration caught), in which all ten leaves are simulated from their extracted layouts (capacitance only). The corners are tt (3.3 V, 27 C), ss_cold (ss, 3.0 V, -40 C, resistors and capacitors high) and ff_hot (ff, 3.6 V, 125 C, low). The trim target VT27 is 1.22953 V, fixed from the tc bench at tt (see the design notes).
 
 | row | limit | tt | ss_cold | ff_hot | status |
 |---|---|---|---|---|---|
@@ -122,13 +122,26 @@ Each leaf is placed from the kit's Magic device generators and wired by coordina
 
 The pictures are made from the built GDS by `make layout-png` (layout/render.py in KLayout).
 
-The leaves are not yet assembled into one macro. Its floorplan, drawn to scale by `make floorplan` (layout/floorplan.tcl) from the built leaves without wiring, fits 328 by 343 um (0.1125 mm2); the design notes describe it.
+### The macro
 
-![floorplan](doc/floorplan.png)
+layout/maeref.tcl places the ten leaves that `make layout` has just built and wires them by coordinates into one macro, cell maeref, 328 by 362 um (0.1187 mm2), with the placements in layout/placement.tcl. `make layout` also writes its LEF abstract (layout/maeref_lef.tcl) and a Verilog blackbox stub with the LEF's port order (layout/maeref_stub.tcl) to build/layout. vdda, vss and vccd are metal4 straps across the full width, each joined to the macro's wiring at one point; en, trim3 to trim0 are metal3 pins at the bottom edge and vref a metal3 pin at the left edge. The datasheet gives the pins' positions, the obstructions and how a chip's power grid connects, and the design notes give the arrangement, the Kelvin senses and the leg-current paths between the leaves.
+
+![macro](doc/layout_maeref.png)
+
+signoff/maeref_macro.toml checks the macro's DRC, LVS, extraction and LEF and simulates its rows with the whole macro extracted (capacitance only). The table sets its figures beside those of the models configuration, in which the leaves are extracted one by one and wired by the schematic. Both columns come from the runs `signoff run signoff/maeref_macro.toml` (SIGNOFF PASS, its two planted layout faults caught) and `signoff run signoff/maeref.toml` of 2026-12-25 in .ci/run on a clean clone.
+
+| row | limit | whole macro, tt | ss_cold | ff_hot | leaves alone, tt | ss_cold | ff_hot |
+|---|---|---|---|---|---|---|---|
+| psrr_db at 10 kHz | at least 45 dB | 56.8 | 52.5 | 60.6 | 56.8 | 52.6 | 60.5 |
+| vref_typical_v, code 0000 (the project's own on the macro) | 1.15 to 1.25 V | 1.2312 | | | 1.2312 | | |
+| startup_us, 10 us ramp (the project's own on the macro) | at most 50 us | 18.9 | 29.7 | 11.3 | 18.9 | 29.7 | 11.3 |
+| startup_us, 1 ms ramp (the project's own on the macro) | at most 50 us | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 | 0.0 |
+
+The floorplan that came first, the leaves placed as in the macro without wiring, is drawn by `make floorplan` (layout/floorplan.tcl) into doc/floorplan.png.
 
 ## Use
 
-`make` builds the leaves' layouts, then runs the whole circuit with every leaf extracted at the typical corner and prints VREF, the supply current and the TC after trim. `make test` builds the layouts, runs the project's own tests of its measurement scripts, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make resistors` types out spice/maeref_resistors.spice from spice/gen_resistors.tcl with the string foot in whole units and eighths.
+`make` builds the leaves' layouts and the macro with its abstract and stub, then runs the whole circuit with every leaf extracted at the typical corner and prints VREF, the supply current and the TC after trim. `make test` builds the layouts, runs the project's own tests of its measurement scripts, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make resistors` types out spice/maeref_resistors.spice from spice/gen_resistors.tcl with the string foot in whole units and eighths.
 
 `make flow` runs the stock OpenROAD flow on maeref_ctrl and prints its slack and violations, as the flow bench does in the sign-off. Six targets run what is too long for CI and write their results for the documents:
 
@@ -148,11 +161,11 @@ The project needs ngspice 45, Tcl 8.6, Magic, Netgen, KLayout, Icarus Verilog 13
 | folder | contents |
 |---|---|
 | spice | one subcircuit a file: the leaf blocks and the levels maeref, maeref_core and maeref_boosted_mirror |
-| layout | one Magic script a leaf, the procedures they share, the floorplan of the macro, and the KLayout script that renders the pictures |
+| layout | one Magic script a leaf, the procedures they share, the macro's placements, wiring, abstract and stub scripts, the floorplan, and the KLayout script that renders the pictures |
 | bench | ngspice decks, one a bench, with the include files that every deck shares, the Tcl post scripts and their measurement procedures, the command benches of the model and the logic with their testbenches, the scripts of the mismatch records and shares, the datasheet's decks and plot script, and the patches of the mirror comparison in bench/variants |
 | rtl | maeref_ctrl, the control logic |
 | model | the real-number model and its tt parameters, generated by bench/model.tcl |
 | flow | the script, configuration and constraints that run the stock OpenROAD flow on maeref_ctrl, and the procedures that read its reports |
 | tests | tests of the measurement procedures, with their inputs in tests/cases, and the planted faults in tests/faults |
-| signoff | the sign-off configurations (the whole circuit and each leaf), the copies of the locked limits, and the pending list |
+| signoff | the sign-off configurations (the whole circuit, the macro and each leaf), the copies of the locked limits, and the pending list |
 | doc | the datasheet and its plots, the design review table, the design notes, the mismatch, mismatch share and model records, the mirror comparison and the layout pictures |
