@@ -501,6 +501,8 @@ maeref is delivered as one hard macro, cell maeref, 328.0 by 362.0 um (0.1187 mm
      - left edge, y 261.085 to 261.485
      - output
 
+With the whole macro extracted, PSRR at 10 kHz is 56.8, 52.5 and 60.6 dB at tt, ss_cold and ff_hot, the untrimmed VREF 1.2312 V at tt, and the start-up after a 10 us ramp 18.9, 29.7 and 11.3 us (the .ci/run on a clean clone of commit 8211600), within 0.2 dB and 0.1 us of the leaves extracted one by one.
+
 The control pins sit in the bottom right corner, which should face the chip's logic, and vref leaves at the left edge. vref is shielded by vss inside the macro and should be routed on to its load the same way, away from digital lines.
 
 The abstract obstructs li1, metal1 and metal2 over the whole outline, metal3 everywhere except the signal pins with 0.4 um around them, and metal4 everywhere except the three straps with 0.4 um around them. Metal5 is obstructed over the MIM capacitors, each with 2 um around its plates, and over the core:

@@ -443,7 +443,7 @@ Three things of the first floorplan had to change for the wiring:
 
 The outline grew from 343 to 362 um high for the channels. For three of the four bits the select pair reaches the mux in the opposite order to the shifter's outputs, so the western line of those pairs drops under its partner on a metal3 bridge over the bias generator.
 
-The whole macro extracted gives a PSRR at 10 kHz of 52.5 dB at ss_cold (the lowest corner; 52.6 dB with the leaves alone extracted), so the wiring between the leaves moved it by about 0.1 dB. Its figures are in the README.
+In the .ci/run on a clean clone of commit 8211600, the whole macro extracted gives a PSRR at 10 kHz of 56.8, 52.5 and 60.6 dB at tt, ss_cold and ff_hot, against 56.8, 52.6 and 60.5 dB with the leaves alone extracted, so the wiring between the leaves moved it by about 0.1 dB. Its figures are in the README.
 
 Leg-current paths between the leaves
 ------------------------------------

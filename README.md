@@ -128,7 +128,7 @@ layout/maeref.tcl places the ten leaves that `make layout` has just built and wi
 
 ![macro](doc/layout_maeref.png)
 
-signoff/maeref_macro.toml checks the macro's DRC, LVS, extraction and LEF and simulates its rows with the whole macro extracted (capacitance only). The table sets its figures beside those of the models configuration, in which the leaves are extracted one by one and wired by the schematic. Both columns come from the runs `signoff run signoff/maeref_macro.toml` (SIGNOFF PASS, its two planted layout faults caught) and `signoff run signoff/maeref.toml` of 2026-12-25 in .ci/run on a clean clone.
+signoff/maeref_macro.toml checks the macro's DRC, LVS, extraction and LEF and simulates its rows with the whole macro extracted (capacitance only). The table sets its figures beside those of the models configuration, in which the leaves are extracted one by one and wired by the schematic. Both columns come from the runs `signoff run signoff/maeref_macro.toml` (SIGNOFF PASS, its two planted layout faults caught) and `signoff run signoff/maeref.toml` of 2026-12-25 in the .ci/run on a clean clone of commit 8211600.
 
 | row | limit | whole macro, tt | ss_cold | ff_hot | leaves alone, tt | ss_cold | ff_hot |
 |---|---|---|---|---|---|---|---|
