@@ -1,7 +1,11 @@
 SIGNOFF ?= signoff
 PDK_ROOT ?= /opt/pdk
 CONFIG := signoff/maeref.toml
-CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+# the whole circuit and the macro take longest, so their sign-off runs start first
+FIRST_CONFIGS := signoff/maeref.toml signoff/maeref_macro.toml
+CONFIGS := $(FIRST_CONFIGS) $(filter-out $(FIRST_CONFIGS) %.limits.toml,$(wildcard signoff/*.toml))
+# sign-off runs at once in make test: with two or three the runs keep 8 cores busy
+SIGNOFF_JOBS ?= 3
 FOOT_UNITS ?= 122
 FOOT_EIGHTHS ?= 7
 LEAVES := maeref_pnp_array maeref_resistors maeref_mirror maeref_boost_amp maeref_error_amp \
@@ -22,10 +26,21 @@ typical: layout
 	@grep -h '^idd tt:' build/typical_idd.log
 	@grep -h '^tc tt:' build/typical_tc.log
 
+# each sign-off run writes its own log in build/test, and the logs are printed whole in the order of CONFIGS
+# once every run has ended; a run that fails or leaves no log fails the target
 test: layout
 	@status=0; \
 	tclsh tests/run_tests.tcl || status=1; \
-	for config in $(CONFIGS); do $(SIGNOFF) run $$config || status=1; done; \
+	rm -rf build/test && mkdir -p build/test; \
+	printf '%s\n' $(CONFIGS) | xargs -P $(SIGNOFF_JOBS) -I CONFIG sh -c \
+	    'name=$$(basename CONFIG .toml); $(SIGNOFF) run CONFIG > build/test/$$name.log 2>&1 || touch build/test/$$name.failed; \
+	    echo "make test: CONFIG ended: $$(tail -n 1 build/test/$$name.log)"' \
+	    || status=1; \
+	for config in $(CONFIGS); do \
+	    name=$$(basename $$config .toml); \
+	    if [ -f build/test/$$name.log ]; then cat build/test/$$name.log; else echo "make test: $$config left no log"; status=1; fi; \
+	    if [ -e build/test/$$name.failed ]; then status=1; fi; \
+	done; \
 	echo "signoff/pending:"; cat signoff/pending; \
 	exit $$status
 

@@ -471,3 +471,8 @@ The paths that the macro adds, at ff_hot and with the same resistances as the ta
      - 18 (at 22 uA)
 
 e2 is in series with R1 and adds 0.09 ohm to the loop's net metal of 0.80 ohm above. e3 lies in the output leg, after the last tap, so its drop adds to VREF directly, follows the PTAT leg current, and is trimmed out except for the metal's temperature coefficient, about 2 uV over the whole range. The core's vss return carries all three legs, so both senses and Q3 move with it together. It raises VREF by about 18 uV against the vss pin, which the trim takes out except for about 10 uV over the range (0.05 ppm/C). The mirror's leg wires lie outside the senses and cost only headroom, and the senses carry no current.
+
+CI time with the macro
+----------------------
+
+The .ci/run on a clean clone of commit a279396 took 19 min 52 s (``make`` 161 s, ``make test`` 1031 s), against 17 min 32 s on commit 8211600 with the same sources, just under the 20 minutes that CI may take on 8 cores. ``make test`` ran the twelve sign-off configurations one after another, and each used only part of the machine: the bias generator's run took 81 s of wall time for 255 s of processor time. ``make test`` now runs them three at a time, the whole circuit and the macro first, each into its own log in build/test, and prints the logs whole in a fixed order once all have ended. In that clone, with the layouts already built, ``make test`` then took 685 s with three at a time and 680 s with two, every configuration SIGNOFF PASS.

@@ -141,7 +141,7 @@ The floorplan that came first, the leaves placed as in the macro without wiring,
 
 ## Use
 
-`make` builds the leaves' layouts and the macro with its abstract and stub, then runs the whole circuit with every leaf extracted at the typical corner and prints VREF, the supply current and the TC after trim. `make test` builds the layouts, runs the project's own tests of its measurement scripts, then `signoff run` on every configuration in signoff/, and prints signoff/pending. `make resistors` types out spice/maeref_resistors.spice from spice/gen_resistors.tcl with the string foot in whole units and eighths.
+`make` builds the leaves' layouts and the macro with its abstract and stub, then runs the whole circuit with every leaf extracted at the typical corner and prints VREF, the supply current and the TC after trim. `make test` builds the layouts, runs the project's own tests of its measurement scripts, then `signoff run` on every configuration in signoff/, three at a time with the whole circuit and the macro first (SIGNOFF_JOBS sets how many), and prints each run's log whole in a fixed order once all have ended, then signoff/pending. `make resistors` types out spice/maeref_resistors.spice from spice/gen_resistors.tcl with the string foot in whole units and eighths.
 
 `make flow` runs the stock OpenROAD flow on maeref_ctrl and prints its slack and violations, as the flow bench does in the sign-off. Six targets run what is too long for CI and write their results for the documents:
 
