@@ -35,6 +35,12 @@ proc via2 {x y} {
     square via2 $x $y 0.14
 }
 
+proc via3 {x y} {
+    square m3 $x $y 0.2
+    square m4 $x $y 0.2
+    square via3 $x $y 0.16
+}
+
 # straight lines, their ends carried past the end points by half their width
 proc hline {layer y x1 x2 {half 0.15}} {
     rect $layer [expr {min($x1, $x2) - $half}] [expr {$y - $half}] [expr {max($x1, $x2) + $half}] [expr {$y + $half}]

@@ -3,12 +3,6 @@ cellname rename (UNNAMED) maeref
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] placement.tcl]
 
-proc via3 {x y} {
-    square m3 $x $y 0.2
-    square m4 $x $y 0.2
-    square via3 $x $y 0.16
-}
-
 # one via at each level from metal a up to metal b
 proc stack {x y a b} {
     for {set level $a} {$level < $b} {incr level} {

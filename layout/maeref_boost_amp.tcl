@@ -2,12 +2,6 @@ drc off
 cellname rename (UNNAMED) maeref_boost_amp
 source [file join [file dirname [info script]] common.tcl]
 
-proc via3 {x y} {
-    square m3 $x $y 0.2
-    square m4 $x $y 0.2
-    square via3 $x $y 0.16
-}
-
 # m2 runs across, m3 runs up and down
 proc track {y x1 x2} {
     rect m2 [expr {min($x1, $x2)}] [expr {$y - 0.16}] [expr {max($x1, $x2)}] [expr {$y + 0.16}]
