@@ -3,24 +3,6 @@ cellname rename (UNNAMED) maeref_bias
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] rows.tcl]
 
-set vias {}
-proc paint_vias {} {
-    foreach {kind x y} $::vias {
-        switch $kind {
-            via1 {
-                rect m1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-                rect m2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-                rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            }
-            via2 {
-                rect m2 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-                rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            }
-        }
-    }
-}
-
 # m3 runs up and down
 proc spine {x y1 y2} {
     rect m3 [expr {$x - 0.2}] [expr {$y1 - 0.2}] [expr {$x + 0.2}] [expr {$y2 + 0.2}]

@@ -4,30 +4,6 @@ cellname rename (UNNAMED) maeref_error_amp
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] rows.tcl]
 
-set vias {}
-proc via3 {x y} {
-    lappend ::vias via3 $x $y
-}
-proc paint_vias {} {
-    foreach {kind x y} $::vias {
-        switch $kind {
-            via1 {
-                rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            }
-            via2 {
-                rect m2 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-                rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-                rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-            }
-            via3 {
-                rect m3 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-                rect m4 [expr {$x - 0.25}] [expr {$y - 0.25}] [expr {$x + 0.25}] [expr {$y + 0.25}]
-                rect via3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            }
-        }
-    }
-}
-
 # vertical m3 riser through the given y points, with a via2 at each
 proc riser {x args} {
     set ys [lsort -real $args]

@@ -4,19 +4,6 @@ cellname rename (UNNAMED) maeref_startup
 source [file join [file dirname [info script]] common.tcl]
 source [file join [file dirname [info script]] rows.tcl]
 
-set vias {}
-proc paint_vias {} {
-    foreach {kind x y} $::vias {
-        if {$kind eq "via1"} {
-            rect via1 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        } else {
-            rect m2 [expr {$x - 0.21}] [expr {$y - 0.21}] [expr {$x + 0.21}] [expr {$y + 0.21}]
-            rect m3 [expr {$x - 0.2}] [expr {$y - 0.2}] [expr {$x + 0.2}] [expr {$y + 0.2}]
-            rect via2 [expr {$x - 0.16}] [expr {$y - 0.16}] [expr {$x + 0.16}] [expr {$y + 0.16}]
-        }
-    }
-}
-
 # m1 to m3 in one place
 proc stack {x y} {
     via1 $x $y

@@ -1,10 +1,35 @@
-# vias are queued and painted last, over every wire
+# vias are queued and painted last, over every wire, by paint_vias
+set vias {}
 proc via1 {x y} {
     lappend ::vias via1 $x $y
 }
 
 proc via2 {x y} {
     lappend ::vias via2 $x $y
+}
+
+proc via3 {x y} {
+    lappend ::vias via3 $x $y
+}
+
+proc paint_vias {} {
+    foreach {kind x y} $::vias {
+        switch $kind {
+            via1 {
+                square via1 $x $y 0.16
+            }
+            via2 {
+                square m2 $x $y 0.21
+                square m3 $x $y 0.2
+                square via2 $x $y 0.16
+            }
+            via3 {
+                square m3 $x $y 0.25
+                square m4 $x $y 0.25
+                square via3 $x $y 0.2
+            }
+        }
+    }
 }
 
 # horizontal m2 track through the given x points
