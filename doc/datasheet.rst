@@ -1,7 +1,7 @@
 maeref datasheet
 ================
 
-maeref is a trimmed 1.2 V bandgap voltage reference for the 3.3 V domain of SKY130 chips. It runs from vdda between 3.0 and 3.6 V, takes an enable and a 4-bit trim code at vccd levels, and drives VREF into 5 pF and the gate of the next stage. After one trim at 27 C its temperature coefficient from -40 to 125 C is 22.2 to 24.7 ppm/C at the sign-off corners, and under the specification's 50 ppm/C in every sample of the mismatch records.
+maeref is a trimmed 1.2 V bandgap voltage reference for the 3.3 V domain of SKY130 chips. It runs from vdda between 3.0 and 3.6 V, takes an enable and a 4-bit trim code at vccd levels, and drives VREF into 5 pF and the gate of the next stage. After one trim at 27 C its temperature coefficient from -40 to 125 C is 22.2 to 24.7 ppm/C at the sign-off corners, and above the specification's 50 ppm/C in one sample of the thirty at tt and at ss_cold in the mismatch records (see Mismatch).
 
 It is a three-leg current-mode bandgap. One PMOS mirror feeds a diode leg (Q1, one pnp unit), a PTAT leg (R1 and eight units Q2) and an output leg whose tapped resistor string ends in one more unit, Q3. An error amplifier holds the two core legs at the same voltage, so the leg current is VT ln 8 / R1, and
 
@@ -95,7 +95,7 @@ Operating conditions
      - 1
      - nA
 
-vdda and vccd may come up in either order. With vccd held at 0 while vdda ramps, VREF stays under 2.4 uV and the supply current under 0.015 uA, and VREF settles once vccd rises as it does after a supply ramp (design review, crossing run X5).
+vdda and vccd may come up in either order. ready holds only if en rises after vdda is up (see Control logic). With vccd held at 0 while vdda ramps, VREF stays under 2.4 uV and the supply current under 0.015 uA, and VREF settles once vccd rises as it does after a supply ramp (design review, crossing run X5).
 
 Electrical characteristics
 --------------------------
@@ -353,7 +353,7 @@ The trim to a fixed VT27 removes every error proportional to absolute temperatur
 Loading
 -------
 
-VREF is a tap of a resistor string fed by a current source, so its source resistance is that of the string below the tap, about R_below + 1/gm of Q3, near 110 kOhm at code 0000. This figure is estimated from the unit resistance (768 Ohm) and the 135 units below tap 8, and was not simulated. A DC current of 1 nA from the pin moves VREF by about 0.1 mV, so the pin must see only a capacitor and a gate. Every bench loads it with 5 pF of MIM capacitance and the gate of a g5v0d10v5 NMOS input pair. The tap lies outside every feedback loop, so the load on vref does not bear on stability.
+VREF is a tap of a resistor string fed by a current source, so its source resistance is that of the string below the tap in series with the pass tree's four switches, more than the 110 kOhm estimated for the string alone at code 0000 (R_below + 1/gm of Q3, from the unit resistance of 768 Ohm and the 135 units below tap 8, not simulated). A DC current of 1 nA from the pin moves VREF by more than 0.1 mV, so the pin must see only a capacitor and a gate. Every bench loads it with 5 pF of MIM capacitance and the gate of a g5v0d10v5 NMOS input pair. The tap lies outside every feedback loop, so the load on vref does not bear on stability.
 
 Power-down and the disabled current
 -----------------------------------
@@ -633,7 +633,7 @@ The model computes
 
     VBE3(T) = VG0 - (VG0 - VBE0) T / T0 - eta VT ln(T / T0),  n(T) = n0 + n1 (t - 27),  Vos(T) = Vos0 + Vos1 (t - 27)
 
-with T0 = 300.15 K. VBE0, VG0 and eta are fitted to Q3's VBE over temperature, n0 and n1 to the difference between Q1 and Q2, each taken from the pnp and resistor arrays alone with equal leg currents forced by the bench. The string ratios come from the same run, Vos from the error amplifier alone at the core's common mode, the supply slope from the line bench, and the start-up time and start threshold from the startup bench. VREF is 0 while en is low, while vdda is below the start threshold (2.02 V at tt) or while the trim code is unknown. It takes its value the start-up time after en rises or vdda passes the threshold, whichever is later, and a trim change moves it at once.
+with T0 = 300.15 K. VBE0, VG0 and eta are fitted to Q3's VBE over temperature, n0 and n1 to the difference between Q1 and Q2, each taken from the pnp and resistor arrays alone with equal leg currents forced by the bench. The string ratios come from the same run, Vos from the error amplifier alone at the core's common mode, the supply slope from the line bench, the start-up time from the startup bench, and the start threshold from a DC sweep of vdda down from the corner's supply, where VREF leaves 1% of its value at that supply. VREF is 0 while en is low, while vdda is below the start threshold (2.02 V at tt) or while the trim code is unknown. It takes its value the start-up time after en rises or vdda passes the threshold, whichever is later, and a trim change moves it at once. The delay is measured after the end of the startup bench's supply ramp but counted from the threshold crossing, so on a supply ramp the model's VREF appears before the circuit's.
 
 The model bench compares the model with the whole circuit on transistors from -40 to 125 C in 5 C steps, at code 0000 and at the code that the model's own trim chooses:
 
@@ -698,11 +698,11 @@ maeref_ctrl is a small synthesisable block in the vccd domain (rtl/maeref_ctrl.s
      - to maeref's trim3..trim0 pins
    * - ready
      - output
-     - VREF is within 1% of its final value
+     - rises 500 clocks after en_q. VREF is then within 1% of its final value if vdda was within its operating range when en_q rose
 
-Reset leaves en_q low, trim_q at 0000 and ready low. en_q follows en one clock later. ready rises READY_CYCLES clocks after en_q rises (500 clocks, 50 us at 10 MHz, against the slowest start-up of 29.6 us after a supply ramp and 26.1 us after en), and falls on the same clock edge as en_q. trim_q keeps its code while en is low, and a trim load while ready is high leaves ready high, since a trim step settles within 3.7 us. en, trim_in and trim_load are not synchronised inside the block and must come from logic on the same clock.
+Reset leaves en_q low, trim_q at 0000 and ready low. en_q follows en one clock later. ready rises READY_CYCLES clocks after en_q rises (500 clocks, 50 us at 10 MHz, against the slowest start-up of 29.6 us after a supply ramp and 26.1 us after en), and falls on the same clock edge as en_q. maeref_ctrl does not sense vdda, so if en rises before vdda is up (for example with vccd first) ready rises before VREF is valid. Raise en only once vdda is within its operating range. ready does not fall during a trim load, although a load of several steps moves VREF by more than 1% while it goes to the new code. trim_q keeps its code while en is low. en, trim_in and trim_load are not synchronised inside the block and must come from logic on the same clock.
 
-The testbench bench/maeref_ctrl_tb.sv drives maeref_ctrl with the real-number model as the analog load. It checks the reset state with unknown inputs, the count from en_q to ready, that VREF is within 1% of its settled value when ready rises, every code one step above the one below it in tap order, and en falling. In the sign-off run above it reports no failed check and no unknown output after reset. With the planted fault that ends the count one clock early, it reports two failures, one for each enable.
+The testbench bench/maeref_ctrl_tb.sv drives maeref_ctrl with the real-number model as the analog load, with vdda held at 3.3 V. It checks the reset state with unknown inputs, the count from en_q to ready, that VREF is within 1% of its settled value when ready rises, every code one step above the one below it in tap order, and en falling. In the sign-off run above it reports no failed check and no unknown output after reset. With the planted fault that ends the count one clock early, it reports two failures, one for each enable.
 
 The block goes through the kit's stock OpenROAD flow for sky130hd by one script (flow/run_flow.tcl, ``make flow``), with the slow (ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) corners and a 5% derate on both edges. Synthesis gives 58 cells (666.9 um2), placed on a die of 44.83 by 44.83 um (``make flow`` of 2026-12-25). In the sign-off run above the routed block has these figures:
 
